@@ -22,7 +22,7 @@ class BenchError(RuntimeError):
 def environment():
     """Corner settings that signoff passes to a command bench."""
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
-              "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"]
+              "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in needed if name not in os.environ]
     if missing:
         raise BenchError("not started by signoff: %s unset" % ", ".join(missing))
@@ -33,7 +33,7 @@ def environment():
         "corner": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "seed": int(os.environ["SIGNOFF_SEED"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
     }
 
 

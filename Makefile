@@ -1,0 +1,66 @@
+CONFIG := signoff/bowcap.toml
+CORNERS := tt_27_1v80 ss_125_1v62 ss_m40_1v62 ff_m40_1v98
+SIM := signoff sim $(CONFIG)
+RUNS := doc/runs
+
+.PHONY: all cosim run test pytest signoff pending lint clean \
+	review review-zin review-t0 review-comparator review-slow-ramp review-code
+
+all: cosim
+
+cosim:
+	$(MAKE) -C rtl
+
+lint:
+	$(MAKE) -C rtl lint
+
+# the macro bench at the typical corner
+run: cosim
+	$(SIM) macro --corner tt_27_1v80
+
+pytest: cosim
+	python3 -m pytest -q tests
+
+signoff: cosim
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+# review runs, too long for CI; each writes its figures, failures too, under doc/runs
+review: review-zin review-t0 review-comparator review-slow-ramp
+
+review-zin:
+	@mkdir -p $(RUNS)
+	@for corner in $(CORNERS); do \
+		echo "== zin $$corner"; $(SIM) zin --corner $$corner 2>&1 | grep -v '^row \|not measured' ; \
+	done | tee $(RUNS)/zin.txt
+
+review-t0: cosim
+	@mkdir -p $(RUNS)
+	@( for corner in $(CORNERS); do \
+		echo "== t0 $$corner"; $(SIM) t0 --corner $$corner 2>&1 | grep -v '^row \|not measured'; \
+	done; echo "== t0 tt_27_1v80, 20 samples"; \
+	$(SIM) t0 --corner tt_27_1v80 --samples 20 2>&1 | grep -v '^row \|not measured' ) | tee $(RUNS)/t0.txt
+
+review-comparator:
+	@mkdir -p $(RUNS)
+	@for corner in tt_27_1v80 ss_m40_1v62 ff_m40_1v98; do \
+		echo "== comparator $$corner, 20 samples"; \
+		$(SIM) comparator --corner $$corner --samples 20 2>&1 | grep -v '^row \|not measured'; \
+	done | tee $(RUNS)/comparator.txt
+
+review-slow-ramp: cosim
+	@mkdir -p $(RUNS)
+	@echo "== macro tt_27_1v80, 10 us supply ramp" | tee $(RUNS)/slow_ramp.txt
+	@$(SIM) macro --corner tt_27_1v80 --at ramp=10u 2>&1 | tee -a $(RUNS)/slow_ramp.txt
+
+clean:
+	rm -rf build
