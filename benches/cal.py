@@ -3,7 +3,7 @@
 from benches import calibrate, sim
 
 # crossing of gm(Mr) Rgm at the typical corner, from the t0 review bench
-T0 = 0.79
+T0 = 0.8165
 
 STRIPS = 8
 
@@ -21,7 +21,7 @@ def operating_point_deck(env, code):
         + "op\n"
         + "let gm_replica = @m.xtop.xgm.xmr.msky130_fd_pr__nfet_01v8[gm]\n"
         + "let rgm_current = %s\n" % currents
-        + "let rgm_voltage = v(xtop.xgm.nr) - v(xtop.xgm.d)\n"
+        + "let rgm_voltage = v(xtop.xgm.r)\n"
         + "let rgm = rgm_voltage / rgm_current\n"
         + "echo \"gm_replica = $&gm_replica\"\n"
         + "echo \"rgm_ohm = $&rgm\"\n"

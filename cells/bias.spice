@@ -25,15 +25,15 @@ XMQ VBPC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12
 XMQS VQ VQ VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quarter unit, same vsg as the load
 RQ VQ VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ about 8.5 kohm, 0.25 V at the nominal code for the load source vsd
 
-* stage-two cascode gate: 20 uA through a replica diode and 15 kohm
-XMCP NC NCG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x of the 10 uA pmos mirror
-XMCR NCG NCG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA pmos mirror diode
+* stage-two cascode gate: a 1:100 replica of M3 on 12 kohm puts S2 near 0.5 V
+XMCR NCG NCG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA pmos mirror diode, low vdsat
 XMCN NCG IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XMR
-RCAS NC VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=16 $ about 15 kohm, 0.3 V of vds for M2
-XMCD VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as M3
+XMCP VCAS NCG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 40 uA, vsd near 0.2 V at ss_m40
+XMCD VCAS VCAS NR3 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ M3 density at 40 uA
+RCAS NR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ about 10 kohm, the vds that M2 needs to mirror M1
 
 * comparator reference: 10 uA into 20 kohm
-XMAZ VAZ NCG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from the pmos mirror
+XMAZ VAZ NCG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the pmos mirror
 RAZ VAZ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ about 20 kohm, vaz near 0.2 V
 
 * bypass

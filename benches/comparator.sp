@@ -1,0 +1,73 @@
+strongarm offset and decision time
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vcm=0.35
+.param vd=0
+
+vdd vdd 0 {vdd}
+
+* strobe through a kit buffer, every 20 ns
+vstrobe strobe 0 pulse(0 {vdd} 15n 0.2n 0.2n 5n 20n)
+xstrobe strobe 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+
+* inputs through the preamp's output impedance
+vcmp cmp 0 {vcm}
+vdp sp cmp dc 0
+vdn cmp sn dc 0
+vtp tp sp pwl(0 0 20n 0 20.1n -5m 40n -5m 40.1n 0.5m 60n 0.5m 60.1n 5m 80n 5m 80.1n -0.5m)
+vtn sn tn pwl(0 0 20n 0 20.1n -5m 40n -5m 40.1n 0.5m 60n 0.5m 60.1n 5m 80n 5m 80.1n -0.5m)
+xrp tp inp 0 sky130_fd_pr__res_high_po w=0.69 l=16
+xrn tn inn 0 sky130_fd_pr__res_high_po w=0.69 l=16
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+xdut vdd 0 clk inp inn out strongarm
+
+.control
+set num_threads=1
+save v(out) v(clk) v(vdd)
+
+* bisection on the input difference, one strobe a trial
+set low = -0.03
+set high = 0.03
+let trial = 0
+while trial < 18
+  let mid = ($low + $high) / 2
+  let half = mid / 2
+  alter vdp dc = $&half
+  alter vdn dc = $&half
+  tran 0.02n 25n
+  if v(out)[length(v(out)) - 1] > 0.5 * v(vdd)[0]
+    set high = $&mid
+  else
+    set low = $&mid
+  end
+  let trial = trial + 1
+end
+let offset = ($low + $high) / 2
+if abs(offset) > 0.029
+  echo offset search stopped at its bound
+  quit 1
+end
+set offset = $&offset
+
+* decision time 1 mv past the offset, rising then falling
+let half = $offset / 2
+alter vdp dc = $&half
+alter vdn dc = $&half
+tran 0.01n 110n
+let vhalf = 0.5 * v(vdd)[0]
+meas tran rise_s trig v(clk) val=$&vhalf td=54n rise=1 targ v(out) val=$&vhalf td=54n rise=1
+meas tran fall_s trig v(clk) val=$&vhalf td=94n rise=1 targ v(out) val=$&vhalf td=94n fall=1
+meas tran out_low find v(out) at=54n
+meas tran out_high find v(out) at=94n
+if out_low > vhalf or out_high < vhalf or rise_s > 15n or fall_s > 15n
+  echo decision test failed
+  quit 1
+end
+
+let offset_mv = 1000 * $offset
+let decision_ns = 1e9 * max(rise_s, fall_s)
+print offset_mv decision_ns
+.endc
+.end

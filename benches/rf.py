@@ -1,0 +1,61 @@
+"""Gain, input match and noise figure at the calibrated code."""
+
+from benches import calibrate, sim
+from measure import MeasureError, noise, twoport
+
+BAND = (2.40e9, 2.48e9)
+CENTRE = 2.44e9
+
+
+def held_circuit(env, title, code):
+    return (sim.preamble(env, title)
+            + calibrate.top_instance()
+            + calibrate.surroundings()
+            + calibrate.held_inputs(code))
+
+
+def sparameter_deck(env, code):
+    return (held_circuit(env, "rf s-parameters at the held code", code)
+            + "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50\n"
+            + "vport2 mix 0 dc 0 ac 0 portnum 2 z0 50\n"
+            + ".control\n"
+            + "set num_threads=1\n"
+            + "sp lin 61 2.3e9 2.6e9\n"
+            + "let Rbase = 50\n"
+            + "wrs2p rf.s2p\n"
+            + ".endc\n.end\n")
+
+
+def noise_deck(env, code):
+    # ngspice 45 takes an instance temp= as an offset, so dtemp puts the source at 290 K
+    return (held_circuit(env, "rf noise at the held code", code)
+            + ".options sparse\n"
+            + "vnoise rfsrc 0 dc 0 ac 1\n"
+            + "rsrc rfsrc rfin 50 dtemp=%g\n" % (16.85 - env["temp"])
+            + ".control\n"
+            + "set num_threads=1\n"
+            + "set sqrnoise\n"
+            + "noise v(mix) vnoise lin 1 %g %g 1\n" % (CENTRE, CENTRE)
+            + "print onoise_spectrum onoise_rsrc\n"
+            + ".endc\n.end\n")
+
+
+def body(env):
+    code = calibrate.calibrate(env).code
+
+    sim.run(env, "sparameters", sparameter_deck(env, code))
+    log = sim.run(env, "noise", noise_deck(env, code))
+    total, source = sim.need(sim.figures(log), "onoise_spectrum", "onoise_rsrc")
+
+    try:
+        network = twoport.read(env["dir"] / "rf.s2p")
+        gain = twoport.voltage_gain_db(network, CENTRE)
+        match = twoport.input_match_db(network, *BAND)
+        figure = noise.noise_figure_db(total, source)
+    except MeasureError as error:
+        raise sim.BenchError(str(error))
+    sim.report(gain_db=gain, s11_db=match, nf_db=figure, code=code)
+
+
+if __name__ == "__main__":
+    sim.main(body)

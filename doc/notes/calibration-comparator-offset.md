@@ -1,0 +1,18 @@
+# Comparator offset
+
+The calibration needs the comparison referred to the sampling capacitors within about 0.4 mV sigma. A StrongARM alone cannot reach that at a usable size, because pfet_01v8 mismatch is 5.86 mV um per device and the latch devices add to the pair.
+
+## What was measured
+
+`signoff sim` of the comparator bench at tt_27_1v80 with `--samples 20`, a PMOS input pair at 0.35 V common mode:
+
+| Input pair | Latch pair (P and N) | offset_mv sigma | decision_ns |
+|---|---|---|---|
+| W 16 L 1 | W 2 and 1, L 0.15 | 3.08 | 0.74 to 0.79 |
+| W 32 L 1 | W 4 and 2, L 0.3 | 2.06 | 1.27 to 1.41 |
+
+Reaching 0.4 mV by size would take about 800 um2 for each input device, with a gate capacitance of several picofarads that the sampling capacitor would then have to exceed by five times.
+
+## Fix
+
+gm_cal contains a PMOS preamplifier between the sampling capacitors and the comparator. Its outputs are AC coupled to INP and INN through 1 pF, and INP and INN are reset to VAZ while AZ is high, so the preamplifier's own offset is stored on the coupling capacitors. The comparator offset is then divided by the gain from the sampling node to INP, about 4. The preamplifier inverts, so its outputs cross over to keep OUT high when the replica's gm times Rgm is above target. The first run had them uncrossed and decided every trial high.
