@@ -54,6 +54,8 @@ module bowcap_cal (
                     state        <= SETTLE;
                     settle_count <= '0;
                     cal_en       <= 1'b1;
+                    // auto-zero through the wait, so the floating sample nodes reach VAZ before the first bit
+                    az           <= 1'b1;
                 end
 
                 SETTLE: begin

@@ -160,6 +160,12 @@ def test_comparator_loop_finds_target(library, tmp_path):
     assert level(waves, "calen", first_seen + (DONE_CYCLES - 0.5) * PERIOD) == 1
     assert code_at(waves, first_seen + 10 * PERIOD) == 0b100000
 
+    # auto-zero held through the settling wait, released one cycle into B5
+    assert level(waves, "az", first_seen - PERIOD / 2) == 0
+    assert all(level(waves, "az", first_seen + (cycle + 0.5) * PERIOD) == 1
+               for cycle in range(SETTLE_CYCLES + 1))
+    assert level(waves, "az", first_seen + (SETTLE_CYCLES + 1.5) * PERIOD) == 0
+
 
 def test_reset_held_keeps_done_low(library, tmp_path):
     waves = simulate(tmp_path, comparator_source(37), rst_release=None)

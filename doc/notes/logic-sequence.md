@@ -24,8 +24,8 @@ Edges are counted from the rising edge E0 that first sees en high with rst_n hig
 
 | Edge | Change |
 |---|---|
-| E0 | cal_en rises |
-| E20 | B5 trial: code 100000, step and az rise |
+| E0 | cal_en and az rise |
+| E20 | B5 trial: code 100000, step rises, az stays high |
 | E20 + 4k + 1 | az falls |
 | E20 + 4k + 2 | step falls |
 | E20 + 4k + 3 | strobe rises |
