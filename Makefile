@@ -3,8 +3,8 @@ CORNERS := tt_27_1v80 ss_125_1v62 ss_m40_1v62 ff_m40_1v98
 SIM := signoff sim $(CONFIG)
 RUNS := doc/runs
 
-.PHONY: all cosim run test pytest signoff pending lint clean \
-	review review-zin review-t0 review-comparator review-slow-ramp review-code
+.PHONY: all cosim run test pytest signoff pending lint clean plots \
+	review review-zin review-t0 review-comparator review-cpu
 
 all: cosim
 
@@ -35,7 +35,7 @@ pending:
 test: pytest signoff pending
 
 # review runs, too long for CI; each writes its figures, failures too, under doc/runs
-review: review-zin review-t0 review-comparator review-slow-ramp
+review: review-zin review-t0 review-comparator review-cpu
 
 review-zin:
 	@mkdir -p $(RUNS)
@@ -57,10 +57,17 @@ review-comparator:
 		$(SIM) comparator --corner $$corner --samples 20 2>&1 | grep -v '^row \|not measured'; \
 	done | tee $(RUNS)/comparator.txt
 
-review-slow-ramp: cosim
+# cpu time of one run of each bench at the typical corner, children included
+review-cpu: cosim
 	@mkdir -p $(RUNS)
-	@echo "== macro tt_27_1v80, 10 us supply ramp" | tee $(RUNS)/slow_ramp.txt
-	@$(SIM) macro --corner tt_27_1v80 --at ramp=10u 2>&1 | tee -a $(RUNS)/slow_ramp.txt
+	@for bench in rf stability cal power twotone macro startup; do \
+		/usr/bin/time -f "$$bench cpu_s = %U user, %S sys, %e wall" \
+			$(SIM) $$bench --corner tt_27_1v80 --samples 0 --out build/cpu_$$bench > build/cpu_$$bench.log 2>&1 || echo "$$bench failed"; \
+		tail -n 1 build/cpu_$$bench.log; \
+	done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/cpu.txt
+
+plots:
+	python3 doc/plots/make_plots.py
 
 clean:
 	rm -rf build

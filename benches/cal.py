@@ -3,7 +3,7 @@
 from benches import calibrate, sim
 
 # crossing of gm(Mr) Rgm at the typical corner, from the t0 review bench
-T0 = 0.8165
+T0 = 0.7856
 
 STRIPS = 8
 

@@ -1,21 +1,23 @@
 strongarm offset and decision time
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vcm=0.35
-.param vd=0
-
 vdd vdd 0 {vdd}
 
-* strobe through a kit buffer, every 20 ns
-vstrobe strobe 0 pulse(0 {vdd} 15n 0.2n 0.2n 5n 20n)
+* common mode from the real vaz
+iiref vdd iref 10u
+iidac vdd idac 100u
+xbias vdd 0 iref idac vbu vbuc vbp vbpc vcas vaz bias
+
+* strobe through a kit buffer, every 62.5 ns
+* gm_cal resets the comparator inputs between strobes, so a shorter period here would add the last decision's kickback to the offset.
+vstrobe strobe 0 pulse(0 {vdd} 15n 0.2n 0.2n 5n 62.5n)
 xstrobe strobe 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * inputs through the preamp's output impedance
-vcmp cmp 0 {vcm}
-vdp sp cmp dc 0
-vdn cmp sn dc 0
-vtp tp sp pwl(0 0 20n 0 20.1n -5m 40n -5m 40.1n 0.5m 60n 0.5m 60.1n 5m 80n 5m 80.1n -0.5m)
-vtn sn tn pwl(0 0 20n 0 20.1n -5m 40n -5m 40.1n 0.5m 60n 0.5m 60.1n 5m 80n 5m 80.1n -0.5m)
+vdp sp vaz dc 0
+vdn vaz sn dc 0
+vtp tp sp pwl(0 0 20n 0 20.1n -5m 82.5n -5m 82.6n 0.5m 145n 0.5m 145.1n 5m 207.5n 5m 207.6n -0.5m)
+vtn sn tn pwl(0 0 20n 0 20.1n -5m 82.5n -5m 82.6n 0.5m 145n 0.5m 145.1n 5m 207.5n 5m 207.6n -0.5m)
 xrp tp inp 0 sky130_fd_pr__res_high_po w=0.69 l=16
 xrn tn inn 0 sky130_fd_pr__res_high_po w=0.69 l=16
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -25,7 +27,7 @@ xdut vdd 0 clk inp inn out strongarm
 
 .control
 set num_threads=1
-save v(out) v(clk) v(vdd)
+save v(out) v(clk) v(vdd) v(vaz)
 
 * bisection on the input difference, one strobe a trial
 set low = -0.03
@@ -55,12 +57,12 @@ set offset = $&offset
 let half = $offset / 2
 alter vdp dc = $&half
 alter vdn dc = $&half
-tran 0.01n 110n
+tran 0.01n 275n
 let vhalf = 0.5 * v(vdd)[0]
-meas tran rise_s trig v(clk) val=$&vhalf td=54n rise=1 targ v(out) val=$&vhalf td=54n rise=1
-meas tran fall_s trig v(clk) val=$&vhalf td=94n rise=1 targ v(out) val=$&vhalf td=94n fall=1
-meas tran out_low find v(out) at=54n
-meas tran out_high find v(out) at=94n
+meas tran rise_s trig v(clk) val=$&vhalf td=135n rise=1 targ v(out) val=$&vhalf td=135n rise=1
+meas tran fall_s trig v(clk) val=$&vhalf td=260n rise=1 targ v(out) val=$&vhalf td=260n fall=1
+meas tran out_low find v(out) at=135n
+meas tran out_high find v(out) at=260n
 if out_low > vhalf or out_high < vhalf or rise_s > 15n or fall_s > 15n
   echo decision test failed
   quit 1
@@ -68,6 +70,7 @@ end
 
 let offset_mv = 1000 * $offset
 let decision_ns = 1e9 * max(rise_s, fall_s)
-print offset_mv decision_ns
+let vaz_v = v(vaz)[0]
+print offset_mv decision_ns vaz_v
 .endc
 .end

@@ -14,8 +14,8 @@ import re
 from pathlib import Path
 
 from benches import sim
+from benches.cal import T0 as T0_TYPICAL
 
-T0_TYPICAL = 0.8165
 DAC_UNIT = 2e-6
 IDAC_LOW = 50e-6
 IDAC_HIGH = 200e-6

@@ -6,12 +6,12 @@ xclkn CLKN CLK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 p
 
 * pmos input latch
 xtail TAIL CLKN VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=6.96 as=6.96 pd=26.3 ps=26.3 $ wide, so the pair keeps its headroom at 1.62 v
-xinp DP INP TAIL VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=9.28 as=9.28 pd=34.3 ps=34.3 $ 1.5 mv pair sigma, divided by the preamp in gm_cal
+xinp DP INP TAIL VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=9.28 as=9.28 pd=34.3 ps=34.3 $ 1.5 mv pair sigma, divided by the two preamp stages in gm_cal
 xinn DN INN TAIL VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=9.28 as=9.28 pd=34.3 ps=34.3
-xcpp XP XN DP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ longer than minimum, its mismatch refers to the input
-xcpn XN XP DN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xcnp XP XN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xcnn XN XP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xcpp XP XN DP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ minimum length for regeneration at ss_m40
+xcpn XN XP DN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xcnp XP XN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ at l 0.3 it sat near threshold for 5 ns on 1 mv
+xcnn XN XP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * reset to ground while clk is low
 xrdp DP CLKN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.08 ps=1.08

@@ -1,18 +1,33 @@
 # Input susceptance of the first stage
 
-## Failure
+S11 is limited by the ratio of input susceptance to conductance, B/G, not by the input resistance. The review deck (zin) gives Zin of 44 - j31 ohm at tt_27_1v80 and 50 - j34 ohm at ss_125_1v62 at 2.44 GHz, so B/G is 0.7, and S11 is -9.7 to -10.5 dB over the corners.
 
-The first sizing (M1 W 280 um at L 0.15 um, Cf MIM 220 fF, CL MIM 72 fF, load cascode W 8 um a unit) gave an input impedance of 36 - j31 ohm at 2.44 GHz at tt, so B/G was 0.84 and S11 was -8.7 dB. Scaling Cf and CL together did not help. Over a grid of Cf from 128 to 800 fF and CL from 2 to 400 fF, B/G stayed between 0.66 and 1.0, and every point that reached B/G 0.7 had Rin near 25 ohm.
+## Where the susceptance comes from
 
-## Cause
+With Yf the feedback admittance (Cf, Cgd1 and Rb), Yd the rest of the drain node and M1's own two-port, the nodal solution matches the simulated Zin within 2 ohm. Taking Cf and Cd as the feedback and drain capacitances, gd as the drain conductance and G as the input conductance, the ratio splits into three terms:
 
-The drain node is not a pure capacitance. The gain from gate to drain was -0.5 + j3.3 instead of nearly +j gm/(w C), because the drain carries about 4 mS of conductance at 2.44 GHz (gds1 of 3.7 mS at L 0.15 um, and the short pfet cascode, whose source node is shorted by the 2048 um source device's capacitance at RF). Its total capacitance was about 1.3 pF with Cf, of which M2's gate, the cascode's drain and M1's drain junction are most. With the feedback admittance jwCf(1 - A), the susceptance to conductance ratio is (1 - Re A)/Im A plus Cgs1/(Cf Im A). A negative Re A and a small Im A both raise it.
+B/G = w Cgs1 / G + w Cd / gm1 + gd / (w (Cd + Cf))
 
-## Fix
+Rb lowers it by about (1/Rb) gm1 / (w (Cd + Cf)). Measured at ss_125_1v62 for M1 at W 420 L 0.15 (before the final sizing):
 
-- L1 raised to 0.18 um (W 280 um, 40 fingers of 7 um), which halves gds1 (gm1/gds1 from 17.6 to 36.6) and holds gm1 at 66 mS for 6.3 mA at tt.
-- The load cascode is W 4 um at L 0.15 um a unit, half the earlier width, to take capacitance off D1.
-- The CL MIM is cut to 32 fF, because M2 and the load already give CL near three times Cf.
-- Rb is 2.2 kohm, whose feedback current lowers the input susceptance by about Im A / Rb.
+| Part on D1 | G (mS) | C (fF) |
+|---|---|---|
+| M1 with its gate grounded | 3.20 | 265 |
+| Load (main device and cascode) | 1.61 | 161 |
+| M2 and M3 | 0.11 | 297 |
+| CL MIM, wire | 0 | 406 |
+| Rb | 0.58 | 0 |
 
-With these, the review deck (zin) gives B/G of 0.70 at tt and 0.78 at ss_125_1v62, with S11 near -9.5 to -10 dB. The ratio of 0.6 is still not met. The remaining terms are Cgs1 and the drain capacitance, so a further step needs a smaller M2 or a lower-capacitance load.
+M1's gate capacitance from its Y-parameters is 503 fF at W 420 um, of which 99 fF is Cgd. The operating point's cgg (306 fF) leaves out overlap and fringe capacitance, so estimates from cgg put B/G near 0.55 when the circuit gives 0.8. The first term, w Cgs1 / G, is then the largest, about 0.49. A wider M1 raises it in proportion, which is why W 350 um was kept (see amplifier-nf-attempt-wide-input.md).
+
+## Supply impedance
+
+The damped decap alone left VDD at about 10 ohm at 2.44 GHz. Stage 2's signal current returns through VDD, and the load and the bias bypass couple that bounce back to D1. With VDD shorted by an ideal capacitor, the conductance at D1 fell from 5.1 to 3.7 mS at tt_27_1v80 and S11 improved by 1.1 dB. lna_core now carries 15 pF of undamped decap. The eight damped sections have two strips each (about 50 ohm), so the package resonance moves to about 0.9 GHz with a Q near 0.75 and VDD is about 4 ohm at 2.44 GHz. With M1 at W 420 um, 20 pF of undamped decap on the old sections gave 0.66 dB of S11 at tt_27_1v80. The 15 pF kept with the stronger damping gives back 0.07 dB of that at the worst corner, and k_min stays above 8 at codes 0 and 63.
+
+## Coupling capacitor
+
+Cin's reactance is in series with the input, so 22 pF added about -j3 ohm, a tenth of the imaginary part. Cin is now 45 pF, which gave 0.3 dB of S11 and 0.05 dB of NF.
+
+## Earlier steps
+
+The first sizing (M1 W 280 um at L 0.15 um, Cf 220 fF, CL 72 fF, load cascode W 8 um a unit) gave 36 - j31 ohm at tt. L1 was raised to 0.18 um to halve gds1, the cascode was narrowed to W 4 um and Rb set to 2.2 kohm, which reached B/G of 0.70 at tt and 0.78 at ss_125_1v62. The second pass went back to L 0.15 um for the noise and recovered the match through the supply decap, Cin, a smaller Cf (60 fF, with Cgd1 near 100 fF) and Rb of 1.1 kohm.
