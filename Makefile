@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 RUNS := doc/runs
 
 .PHONY: all cosim run test pytest signoff pending lint clean plots \
-	review review-zin review-t0 review-comparator review-cpu
+	review review-zin review-t0 review-comparator review-cpu review-midscale
 
 all: cosim
 
@@ -35,7 +35,7 @@ pending:
 test: pytest signoff pending
 
 # review runs, too long for CI; each writes its figures, failures too, under doc/runs
-review: review-zin review-t0 review-comparator review-cpu
+review: review-zin review-t0 review-comparator review-cpu review-midscale
 
 review-zin:
 	@mkdir -p $(RUNS)
@@ -65,6 +65,16 @@ review-cpu: cosim
 			$(SIM) $$bench --corner tt_27_1v80 --samples 0 --out build/cpu_$$bench > build/cpu_$$bench.log 2>&1 || echo "$$bench failed"; \
 		tail -n 1 build/cpu_$$bench.log; \
 	done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/cpu.txt
+
+# datasheet figures at the reset code, without calibration
+review-midscale: cosim
+	@mkdir -p $(RUNS)
+	@( for corner in $(CORNERS); do \
+		echo "== rf_midscale $$corner"; $(SIM) rf_midscale --corner $$corner --out build/midscale_rf 2>&1 | head -n 1; \
+	done; \
+	for bench in twotone_midscale power_midscale; do \
+		echo "== $$bench tt_27_1v80"; $(SIM) $$bench --corner tt_27_1v80 --out build/midscale_$$bench 2>&1 | head -n 1; \
+	done ) | tee $(RUNS)/midscale.txt
 
 plots:
 	python3 doc/plots/make_plots.py

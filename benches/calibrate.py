@@ -1,5 +1,6 @@
 """Start-up calibration transient with the real logic, and the held-code deck."""
 
+import sys
 from dataclasses import dataclass
 
 from benches import sim
@@ -8,6 +9,7 @@ PERIOD = 62.5e-9
 RESET_RELEASE = 100e-9
 ENABLE = 150e-9
 CYCLES_ALLOWED = 80
+MIDSCALE = 32
 PINS = "B0 B1 B2 B3 B4 B5 HALF CALEN STEP AZ STROBE CMP"
 
 
@@ -115,3 +117,10 @@ def parse(env, log):
         raise sim.BenchError("HALF is low after done")
     return Calibration(code=code, done_cycles=done_cycles(t_en, t_done), done_time=t_done,
                        values=values)
+
+
+def setting(env):
+    """Code and HALF to hold: the reset state with --midscale, else the calibrated code."""
+    if "--midscale" in sys.argv[1:]:
+        return MIDSCALE, 0
+    return calibrate(env).code, 1

@@ -7,15 +7,15 @@ BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
 
 
-def held_circuit(env, title, code):
+def held_circuit(env, title, code, half):
     return (sim.preamble(env, title)
             + calibrate.top_instance()
             + calibrate.surroundings()
-            + calibrate.held_inputs(code))
+            + calibrate.held_inputs(code, half=half))
 
 
-def sparameter_deck(env, code):
-    return (held_circuit(env, "rf s-parameters at the held code", code)
+def sparameter_deck(env, code, half):
+    return (held_circuit(env, "rf s-parameters at the held code", code, half)
             + "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50\n"
             + "vport2 mix 0 dc 0 ac 0 portnum 2 z0 50\n"
             + ".control\n"
@@ -26,9 +26,9 @@ def sparameter_deck(env, code):
             + ".endc\n.end\n")
 
 
-def noise_deck(env, code):
+def noise_deck(env, code, half):
     # ngspice 45 takes an instance temp= as an offset, so dtemp puts the source at 290 K
-    return (held_circuit(env, "rf noise at the held code", code)
+    return (held_circuit(env, "rf noise at the held code", code, half)
             + ".options sparse\n"
             + "vnoise rfsrc 0 dc 0 ac 1\n"
             + "rsrc rfsrc rfin 50 dtemp=%g\n" % (16.85 - env["temp"])
@@ -41,10 +41,10 @@ def noise_deck(env, code):
 
 
 def body(env):
-    code = calibrate.calibrate(env).code
+    code, half = calibrate.setting(env)
 
-    sim.run(env, "sparameters", sparameter_deck(env, code))
-    log = sim.run(env, "noise", noise_deck(env, code))
+    sim.run(env, "sparameters", sparameter_deck(env, code, half))
+    log = sim.run(env, "noise", noise_deck(env, code, half))
     total, source = sim.need(sim.figures(log), "onoise_spectrum", "onoise_rsrc")
 
     try:

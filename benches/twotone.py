@@ -15,13 +15,13 @@ RECORD = 100e-9
 STEP = 5e-12
 
 
-def deck(env, code, pin_dbm):
+def deck(env, code, half, pin_dbm):
     # open-circuit amplitude that makes PIN_DBM available into 50 ohm, per tone
     amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
     return (sim.preamble(env, "two-tone transient at the held code")
             + calibrate.top_instance()
             + calibrate.surroundings()
-            + calibrate.held_inputs(code)
+            + calibrate.held_inputs(code, half=half)
             + "vtone1 rfsrc tone 0 sin(0 %g %g)\n" % (amplitude, FIRST)
             + "vtone2 tone 0 0 sin(0 %g %g)\n" % (amplitude, SECOND)
             + "rsrc rfsrc rfin 50\n"
@@ -35,10 +35,11 @@ def deck(env, code, pin_dbm):
 
 
 def body(env):
-    pin_dbm = float(sys.argv[1]) if len(sys.argv) > 1 else PIN_DBM
-    code = calibrate.calibrate(env).code
+    levels = [float(word) for word in sys.argv[1:] if not word.startswith("--")]
+    pin_dbm = levels[0] if levels else PIN_DBM
+    code, half = calibrate.setting(env)
 
-    sim.run(env, "twotone", deck(env, code, pin_dbm))
+    sim.run(env, "twotone", deck(env, code, half, pin_dbm))
     try:
         record = np.loadtxt(env["dir"] / "twotone.dat")
     except (OSError, ValueError) as error:

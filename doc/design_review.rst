@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation. The first review (R1 to R9) gave revision 2 of the plan. The second (S1 to S3) was taken along with the first build. Each finding below has its failing case, the fix, and the test or run that covers it with its result. Figures come from the schematic with the real calibration logic, unless a row says otherwise. CI is the ``signoff run signoff/bowcap.toml`` that ``make test`` starts; doc/runs holds the records of the make targets named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - A two-device gm comparison drifts over inversion level and carries two devices' mismatch, 7 to 9% against 6%.
+     - blocks cal_accuracy
+     - One replica Mr at 2I and I through sampling MIMs, a two-stage preamplifier ahead of the StrongARM.
+     - cal row in CI (20 samples at each corner); ``make review-t0`` (T0 at four corners with the error split, 20 samples at tt)
+     - Met: -4.82 to +2.80% over 80 samples. T0 = 0.7856 at tt, drift +2.1% (ss_125_1v62), -0.2% (ss_m40_1v62), -3.4% (ff_m40_1v98); quantization 0.46 to 0.75%; mismatch sigma 0.27% at tt.
+   * - R2
+     - The search truncates, and the hot, low-resistance corner needs more than code 63.
+     - risks cal_accuracy
+     - 24 always-on units, 63 switched units, half unit on with done.
+     - code printed by the rf and cal rows in CI
+     - Held codes 26 (tt), 25 (ss_125_1v62), 14 (ss_m40_1v62), 13 (ff_m40_1v98) in the rf bench; 10 to 28 over the cal samples.
+   * - R3
+     - B5 is decided before the bias has settled when EN rises with the supply.
+     - risks cal_accuracy, function
+     - 20-cycle wait before B5; auto-zero held through the wait (doc/notes/logic-auto-zero-during-wait.md).
+     - function rows in CI (1 us ramp at every corner) and function_slow_ramp (10 us ramp at tt); startup row
+     - Met: macro gain 26.4 to 29.4 dB with codes equal to the rf bench's; settle 256 to 406 ns.
+   * - R4
+     - Zin ignoring gds1, Cgs1 and Cin gives -7.7 to -9.4 dB at ff_m40.
+     - risks s11
+     - Full input admittance at four corners, Cin 45 pF, gm1/gds1 above 15, L1 0.15 um.
+     - s11 row in CI; ``make review-zin``
+     - Met: S11 -9.73 to -10.47 dB. gm1/gds1 15.6 to 23.9; Zin at 2.40 GHz from 41.1 - j29.5 (ff_m40_1v98) to 50.4 - j34.1 ohm (ss_125_1v62). B/G is 0.63 to 0.72 against the plan's 0.6.
+   * - R5
+     - gm1 falls 17% at ss_125, where Rgm is high, so NF and gain miss there.
+     - risks nf, gain, iip3
+     - gm1 80 mS at tt, M1 at L 0.15 um for its lower channel noise, M2 narrower (doc/notes/amplifier-noise-budget.md and the attempt notes).
+     - gain and nf rows in CI at every corner
+     - Met: NF 2.09 to 4.10 dB (worst ss_125_1v62), gain 26.5 to 29.4 dB. The stretch NF of 3.5 dB is missed at ss_125_1v62.
+   * - R6
+     - An NMOS-input StrongARM sits at its threshold at ss_m40.
+     - risks cal rows
+     - PMOS-input StrongARM at VAZ near 0.2 V behind two auto-zeroed preamplifier stages; latch at L 0.15 um (doc/notes/calibration-strongarm-regeneration.md).
+     - ``make review-comparator`` (20 samples at tt, ss_m40_1v62, ff_m40_1v98); cal row at ss_m40_1v62
+     - StrongARM alone: offset sigma 3.43, 2.80 and 3.96 mV, decision 0.69 to 0.74, 1.59 to 1.82 and 0.45 to 0.49 ns. Through the preamplifiers its share of the cal error is 0.27% sigma.
+   * - R7
+     - With 32 dB of gain the output side limits IIP3 near -18.6 dBm.
+     - risks iip3
+     - Gain held near 28 dB.
+     - iip3_transistor row in CI; the model's iip3 row
+     - Transistor IIP3 -12.33 dBm at tt (slope runs at -38 and -41 dBm per tone gave -12.69 and -13.13 dBm). The model is not built yet, so the iip3 row is pending.
+   * - R8
+     - A 20 pF decap resonates with the package near 1.1 GHz with Q up to 14.
+     - risks stability
+     - 48 pF of damped decap plus 15 pF undamped, bias rails bypassed.
+     - stability row in CI (package inside the two-port, codes 0 and 63)
+     - Met: K at least 8.08, delta at most 0.859.
+   * - R9
+     - A fault on the 80-run cal row and ten calibrations elsewhere overrun CI's time.
+     - minor
+     - Faults will aim at rf and stability; CPU time measured per bench.
+     - ``make review-cpu``; the CI log
+     - CPU seconds of one run at tt: rf 33, stability 3, cal 31, power 31, twotone 66, macro 84 (its 1 us and 10 us ramps), startup 6. A whole signoff run: 52 CPU minutes, 7 minutes on 8 cores, about 41 CPU minutes of it the cal row. No fault is planted yet.
+   * - S1
+     - gain, S11 and NF are judged on the schematic core, never on the extracted one.
+     - risks gain, s11, nf
+     - A configuration of kind analog for lna_core with these rows on its extracted netlist.
+     - not built yet: lna_core has no layout
+     - Listed in signoff/pending (layout, core_analog_configuration).
+   * - S2
+     - S11 read from the file sees an extra 50 ohm on MIX and hides feedback through S12.
+     - risks s11
+     - S11 from the input admittance with port 2 open, y11 - y12 y21 / y22 (measure/twoport.py).
+     - tests/test_measure.py, test_rc_input_match (non-zero S12, terminated S11 differs by more than 1 dB)
+     - Passes.
+   * - S3
+     - A slow ramp with rst_n released at 0.9 V lets the search finish below 1.62 V.
+     - risks function, cal_accuracy
+     - rst_n must stay low until VDD has reached 1.62 V, and the wait starts at its release (README, interface).
+     - function_slow_ramp row in CI (10 us ramp, tt)
+     - Met: 29.40 dB, code 26, released at 9.02 us.

@@ -20,7 +20,30 @@ Because the match rests on gm1, a start-up calibration holds it. A 6-bit current
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from the CI run `signoff run signoff/bowcap.toml` over the four corners tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, unless the table names a make target. The datasheet (doc/datasheet.md) has every corner, the figures at the midscale code and the plots.
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| voltage gain, RFIN to MIX, 2.44 GHz | at least 20 dB | 26.52 dB | ss_125_1v62 | rf bench, CI | met on the schematic |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -9.73 dB | ff_m40_1v98 | rf bench, CI | met on the schematic |
+| NF at 2.44 GHz | at most 4.5 dB | 4.10 dB | ss_125_1v62 | rf bench, CI | met on the schematic |
+| Rollett K, 10 MHz to 20 GHz, codes 0 and 63 | above 1 | 8.08 | ss_m40_1v62 | stability bench, CI | met on the schematic |
+| \|delta\|, same sweep | below 1 | 0.859 | ss_125_1v62 | stability bench, CI | met on the schematic |
+| calibration cycles of the 16 MHz clock | at most 80 | 44 | every sample | cal bench, 80 runs, CI | met on the schematic |
+| replica gm times R against T0 | within 6% | -4.82% | ff_m40_1v98, one of 20 samples | cal bench, 80 runs, CI | met on the schematic |
+| supply power after calibration, RF off | at most 22 mW | 20.54 mW | tt_27_1v80 | power bench, CI | met on the schematic |
+| IIP3, transistor two-tone run | at least -15 dBm | -12.33 dBm | tt_27_1v80 | twotone bench, CI | met on the schematic |
+| IIP3 from the model, every corner | at least -15 dBm | | | model bench | not built yet, pending |
+| model gain against transistors | within 1 dB | | | model bench | not built yet, pending |
+| whole macro, typical corner | at least 20 dB | 29.40 dB | tt_27_1v80 | macro bench, CI | met on the schematic |
+| whole macro, every corner | at least 20 dB | 26.42 dB | ss_125_1v62 | macro bench, CI | met on the schematic |
+| whole macro after a 10 us supply ramp (project row) | at least 20 dB | 29.40 dB | tt_27_1v80 | macro bench, CI | met on the schematic |
+| start-up settling after the supply ramp | at most 1000 ns | 406 ns | ss_125_1v62 | startup bench, CI | met on the schematic |
+| stretch: S11 | at most -12 dB | -9.73 dB | ff_m40_1v98 | rf bench, CI | missed (stretch, gates nothing) |
+| stretch: NF | at most 3.5 dB | 4.10 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
+| logic bench, reset test, OpenROAD flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built yet, pending |
+
+The specification holds gain, S11 and NF on the extracted core. lna_core is not drawn yet, so these rows are met on the schematic only, and the layout and its configuration of kind analog stand in signoff/pending. CPU time of one run of each bench at tt is in doc/runs/cpu.txt (`make review-cpu`); a whole `signoff run` took 7 minutes on 8 cores (52 CPU minutes), most of it the 80 calibration runs of the cal row.
 
 ## Tools
 
