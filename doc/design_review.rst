@@ -77,8 +77,8 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - S11 read from the file sees an extra 50 ohm on MIX and hides feedback through S12.
      - risks s11
      - S11 from the input admittance with port 2 open, y11 - y12 y21 / y22 (measure/twoport.py).
-     - tests/test_measure.py, test_rc_input_match (non-zero S12, terminated S11 differs by more than 1 dB)
-     - Passes.
+     - tests/test_measure.py, test_rc_input_match (non-zero S12, terminated S11 differs by more than 1 dB); the rf bench's Touchstone files of the CI run
+     - Test passes. On the design the port-2-open S11 reads up to 0.31 dB worse than the terminated one (-9.73 against -10.04 dB at ff_m40_1v98), and the row is judged on the former.
    * - S3
      - A slow ramp with rst_n released at 0.9 V lets the search finish below 1.62 V.
      - risks function, cal_accuracy

@@ -56,7 +56,7 @@ Two commands do the whole set-up on a fresh machine:
 | `make run` | builds the logic for ngspice and runs the macro bench at tt_27_1v80 |
 | `make test` | what CI does: the tests, `signoff run` on each configuration in signoff/, and the pending list |
 
-Runs too long for CI are make targets that write their figures, failures too, under doc/runs: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`. `make plots` redraws the datasheet's plots from the last `signoff run` (it needs matplotlib).
+Runs too long for CI are make targets that write their figures, failures too, under doc/runs: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu` and `review-midscale`. `make plots` redraws the datasheet's plots from the last `signoff run` (it needs matplotlib).
 
 ## Interface
 
