@@ -9,14 +9,13 @@ error_pct adds the three magnitudes.
 """
 
 import math
-import os
 import re
 from pathlib import Path
 
 from benches import sim
 from benches.cal import T0 as T0_TYPICAL
 
-DAC_UNIT = 2e-6
+DAC_UNIT = 2.35e-6
 IDAC_LOW = 50e-6
 IDAC_HIGH = 200e-6
 TRIALS = 12
@@ -149,7 +148,4 @@ def body(env):
 
 
 if __name__ == "__main__":
-    # signoff leaves the seed empty outside mismatch runs, and sim.environment reads it as a number
-    if not os.environ.get("SIGNOFF_SEED"):
-        os.environ["SIGNOFF_SEED"] = "0"
     sim.main(body)

@@ -18,7 +18,7 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - blocks cal_accuracy
      - One replica Mr at 2I and I through sampling MIMs, a two-stage preamplifier ahead of the StrongARM.
      - cal row in CI (20 samples at each corner); ``make review-t0`` (T0 at four corners with the error split, 20 samples at tt)
-     - Met: -4.82 to +2.80% over 80 samples. T0 = 0.7856 at tt, drift +2.1% (ss_125_1v62), -0.2% (ss_m40_1v62), -3.4% (ff_m40_1v98); quantization 0.46 to 0.75%; mismatch sigma 0.27% at tt.
+     - Met: -4.82 to +2.80% over 80 samples. T0 = 0.7856 at tt, drift +2.1% (ss_125_1v62), -0.2% (ss_m40_1v62), -3.4% (ff_m40_1v98); quantization 0.55 to 0.88%; mismatch sigma 0.27% at tt.
    * - R2
      - The search truncates, and the hot, low-resistance corner needs more than code 63.
      - risks cal_accuracy
