@@ -35,7 +35,7 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - Zin ignoring gds1, Cgs1 and Cin gives -7.7 to -9.4 dB at ff_m40.
      - risks s11
      - Full input admittance at four corners, Cin 45 pF, gm1/gds1 above 15, L1 0.15 um.
-     - s11 row in CI; ``make review-zin``
+     - s11 row in CI; ``make review-zin`` (the code from a static form of the comparison, which gave the calibrated code of the rf bench at every corner)
      - Met: S11 -9.73 to -10.47 dB. gm1/gds1 15.6 to 23.9; Zin at 2.40 GHz from 41.1 - j29.5 (ff_m40_1v98) to 50.4 - j34.1 ohm (ss_125_1v62). B/G is 0.63 to 0.72 against the plan's 0.6.
    * - R5
      - gm1 falls 17% at ss_125, where Rgm is high, so NF and gain miss there.
