@@ -3,7 +3,7 @@ CORNERS := tt_27_1v80 ss_125_1v62 ss_m40_1v62 ff_m40_1v98
 SIM := signoff sim $(CONFIG)
 RUNS := doc/runs
 
-.PHONY: all cosim run test pytest signoff pending lint clean plots \
+.PHONY: all cosim run test deps pytest signoff pending lint clean plots \
 	review review-zin review-t0 review-comparator review-cpu review-midscale
 
 all: cosim
@@ -18,7 +18,11 @@ lint:
 run: cosim
 	$(SIM) macro --corner tt_27_1v80
 
-pytest: cosim
+# python packages that the measurement code and its tests import
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir scikit-rf pytest
+
+pytest: deps cosim
 	python3 -m pytest -q tests
 
 signoff: cosim
@@ -32,7 +36,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: deps pytest signoff pending
 
 # review runs, too long for CI; each writes its figures, failures too, under doc/runs
 review: review-zin review-t0 review-comparator review-cpu review-midscale

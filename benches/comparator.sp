@@ -1,11 +1,16 @@
 strongarm offset and decision time
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/package.spice
 
-vdd vdd 0 {vdd}
+* supply through the package, with a damped decap standing in for the core's
+vext ext 0 {vdd}
+xpackage ext vdd package_supply
+xdecap vdd decap sky130_fd_pr__cap_mim_m3_1 w=142 l=142 $ 40 pf
+xdamp decap 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * common mode from the real vaz
-iiref vdd iref 10u
-iidac vdd idac 100u
+iiref ext iref 10u
+iidac ext idac 100u
 xbias vdd 0 iref idac vbu vbuc vbp vbpc vcas vaz bias
 
 * strobe through a kit buffer, every 62.5 ns

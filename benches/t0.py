@@ -24,7 +24,7 @@ CYCLE = 62.5e-9
 NETLIST = """
 vext vext 0 {vdd}
 xpackage vext vdd package_supply
-xdecap vdd decap sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap vdd decap sky130_fd_pr__cap_mim_m3_1 w=142 l=142 $ 40 pf
 xdamp decap 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * reference and dac stand-in

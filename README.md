@@ -47,7 +47,7 @@ The specification holds gain, S11 and NF on the extracted core. lna_core is not 
 
 ## Tools
 
-The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Yosys and the SKY130 kit under PDK_ROOT, and Python with scikit-rf and pytest (`.ci/run` installs both).
+The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Yosys and the SKY130 kit under PDK_ROOT, and Python with scikit-rf and pytest, which `make test` installs with pip.
 
 Two commands do the whole set-up on a fresh machine:
 
