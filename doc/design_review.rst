@@ -48,7 +48,7 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - risks cal rows
      - PMOS-input StrongARM at VAZ near 0.2 V behind two auto-zeroed preamplifier stages; latch at L 0.15 um (doc/notes/calibration-strongarm-regeneration.md).
      - ``make review-comparator`` (20 samples at tt, ss_m40_1v62, ff_m40_1v98); cal row at ss_m40_1v62
-     - StrongARM alone: offset sigma 3.43, 2.80 and 3.96 mV, decision 0.69 to 0.74, 1.59 to 1.82 and 0.45 to 0.49 ns. Through the preamplifiers its share of the cal error is 0.27% sigma.
+     - StrongARM alone: offset sigma 2.90, 2.21 and 3.39 mV, decision 0.69 to 0.73, 1.57 to 1.77 and 0.45 to 0.48 ns. Behind the preamplifiers the whole mismatch share of the cal error is 0.27% sigma at tt.
    * - R7
      - With 32 dB of gain the output side limits IIP3 near -18.6 dBm.
      - risks iip3
