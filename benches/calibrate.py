@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from benches import sim
 
 PERIOD = 62.5e-9
+CLOCK_START = 10e-9
 RESET_RELEASE = 100e-9
 ENABLE = 150e-9
 CYCLES_ALLOWED = 80
@@ -55,7 +56,7 @@ def clocked_logic(enable_at=ENABLE, release_at=RESET_RELEASE):
     """16 MHz clock through a kit buffer with real edges, rst_n, EN and the logic."""
     half_period = PERIOD / 2
     return (
-        "vclk clkraw 0 pulse(0 {vdd} %g 200p 200p %g %g)\n" % (10e-9, half_period - 200e-12, PERIOD)
+        "vclk clkraw 0 pulse(0 {vdd} %g 200p 200p %g %g)\n" % (CLOCK_START, half_period - 200e-12, PERIOD)
         + "xclkbuf clkraw 0 0 bench bench clk sky130_fd_sc_hd__buf_2\n"
         + "vrst rstraw 0 pwl(0 0 %g 0 %g {vdd})\n" % (release_at, release_at + 1e-9)
         + "xrstbuf rstraw 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2\n"
@@ -67,7 +68,7 @@ def clocked_logic(enable_at=ENABLE, release_at=RESET_RELEASE):
 
 def done_cycles(enable_time, done_time):
     """Clock periods from the first edge that sees EN high to the edge that raises done."""
-    first_edge = 10e-9
+    first_edge = CLOCK_START
     while first_edge < enable_time:
         first_edge += PERIOD
     return int(round((done_time - first_edge) / PERIOD))

@@ -46,6 +46,10 @@ foreach node xtop.vbp xtop.vbpc xtop.vcas xtop.vbu xtop.vbuc xtop.vaz xtop.idac 
   let high = final + 0.01 * abs(final)
   let low = final - 0.01 * abs(final)
   let last = t_ramp
+* a failed measure keeps its old value, so each starts at the window's end and a failure reads as unsettled
+  let cross_low = t_stop
+  let cross_high = t_stop
+  let peak = 2 * abs(high) + 1
   meas tran cross_low when v($node)=$&low cross=last
   if cross_low > last
     let last = cross_low

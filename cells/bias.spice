@@ -23,18 +23,18 @@ XMPC VBP VBPC XP VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305
 * load cascode gate: quarter current through 8.5 kohm below a quarter unit
 XMQ VBPC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ quarter of XMI
 XMQS VQ VQ VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter unit, one finger of the load unit
-RQ VQ VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ about 8.5 kohm, 0.26 V at the typical code for the load source vsd
+XRQ VQ VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ about 8.5 kohm, 0.26 V at the typical code for the load source vsd
 
 * stage-two cascode gate: a 1:100 replica of M3 on 10 kohm puts S2 near 0.5 V
 XMCR NCG NCG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA pmos mirror diode, low vdsat
 XMCN NCG IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XMR
 XMCP VCAS NCG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 40 uA, vsd near 0.2 V at ss_m40
 XMCD VCAS VCAS NR3 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ M3 density at 40 uA
-RCAS NR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ about 10 kohm, the vds that M2 needs to mirror M1
+XRCAS NR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ about 10 kohm, the vds that M2 needs to mirror M1
 
 * comparator reference: 10 uA into 20 kohm
 XMAZ VAZ NCG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the pmos mirror
-RAZ VAZ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ about 20 kohm, vaz near 0.2 V
+XRAZ VAZ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ about 20 kohm, vaz near 0.2 V
 
 * bypass
 XCBU VDD VBU sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiets dac gates

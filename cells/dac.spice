@@ -1,12 +1,12 @@
 .subckt dac VDD VSS VBU VBUC B0 B1 B2 B3 B4 B5 B0N B1N B2N B3N B4N B5N HALF HALFN IDAC
 
 * always-on units
-XMA XA VBU VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=24 ad=6.96 as=6.96 pd=54.96 ps=54.96 $ 24 units of W=2 L=1, about 2 uA each
+XMA XA VBU VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=24 ad=6.96 as=6.96 pd=54.96 ps=54.96 $ 24 units of W=2 L=1, about 2.35 uA each from the bias diode
 XMAC YA VBUC XA VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=24 ad=3.48 as=3.48 pd=30.96 ps=30.96 $ 24 cascode units
 XMAS IDAC VSS YA VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ always-on switch, matches the switched drop
 
 * bit 0: 1 unit
-XM0S X0 VBU VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: 2 uA at vsg near 1.13 V
+XM0S X0 VBU VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: about 2.35 uA, long for matching
 XM0C Y0 VBUC X0 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode
 XM0T IDAC B0N Y0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ on when B0 is high
 XM0D VSS B0 Y0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dump when B0 is low
