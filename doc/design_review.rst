@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation. The first review (R1 to R9) gave revision 2 of the plan. The second (S1 to S3) was taken along with the first build. Each finding below has its failing case, the fix, and the test or run that covers it with its result. Figures come from the schematic with the real calibration logic, unless a row says otherwise. CI is the ``signoff run signoff/bowcap.toml`` that ``make test`` starts; doc/runs holds the records of the make targets named.
+The plan was reviewed once before design work, in three independent passes by reading and hand calculation, each looking for one kind of failure (ordinary operation, limits and mode changes, and the budgets). Its findings (R1 to R9) gave revision 2 of the plan. S1 to S3 were found during the first build. The first build was then reviewed by measurement beyond CI: the crossings of the ranges, a headroom operating point at the slow corners, the schematic with the layout's parasitics estimated, an independent cross-check of the RF figures, a level sweep of the two-tone run, and mutants of the measurement code and the logic. That review gave revision 3 of the plan. Each finding below has its failing case, the fix, and the test or run that covers it with its result. Figures come from the schematic with the real calibration logic, unless a row says otherwise. CI is the ``signoff run signoff/bowcap.toml`` that ``make test`` starts; doc/runs holds the records of the make targets named.
 
 .. list-table::
    :header-rows: 1

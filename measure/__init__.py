@@ -1,10 +1,10 @@
-"""RF figures from ngspice results: two-port, noise figure and IIP3."""
+"""RF figures from ngspice results: two-port, noise figure, IIP3 and tone gain."""
 
 
 class MeasureError(ValueError):
     """An input that cannot give a figure: missing, garbled or out of range."""
 
 
-from . import intermod, noise, twoport  # noqa: E402
+from . import intermod, noise, tone, twoport  # noqa: E402
 
-__all__ = ["MeasureError", "twoport", "noise", "intermod"]
+__all__ = ["MeasureError", "twoport", "noise", "intermod", "tone"]

@@ -8,6 +8,8 @@ ORDER = 5
 UNIFORM_TOLERANCE = 1e-3
 FLOOR_FACTOR = 10.0
 RELATIVE_FLOOR = 1e-9
+MAX_IM3_DBC = -40.0
+MIN_LEVEL_STEP_DB = 1.0
 
 
 def _products(first, second, nyquist):
@@ -38,11 +40,10 @@ def tone_amplitudes(time, voltage, frequencies):
     return dict(zip(frequencies, amplitudes)), float(np.std(residual))
 
 
-def iip3_dbm(time, voltage, first, second, pin_dbm):
-    """Input third-order intercept in dBm, the worse of the two sides.
+def products(time, voltage, first, second):
+    """Fundamentals and third-order products, each as [low side, high side], in volts.
 
-    PIN_DBM is the available power of each tone. Each side takes its own
-    fundamental and the third-order product next to it.
+    Each side pairs a tone with the third-order product next to it.
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
@@ -54,8 +55,6 @@ def iip3_dbm(time, voltage, first, second, pin_dbm):
         raise MeasureError("non-finite sample in the record")
     if not (0 < first < second):
         raise MeasureError("tones must be positive and in rising order: %g, %g" % (first, second))
-    if not np.isfinite(pin_dbm):
-        raise MeasureError("input power is not finite")
 
     steps = np.diff(time)
     step = float(np.mean(steps))
@@ -80,8 +79,47 @@ def iip3_dbm(time, voltage, first, second, pin_dbm):
                 RELATIVE_FLOOR * max(fundamental))
     if min(third) <= floor:
         raise MeasureError("a third-order product is at the record's floor (%g V)" % floor)
-    if min(fundamental) <= max(third):
-        raise MeasureError("third-order products reach the fundamentals, so the record is compressed")
 
-    sides = [pin_dbm + 10 * np.log10(f / t) for f, t in zip(fundamental, third)]
-    return float(min(sides))
+    # a cubic that makes IM3 at -40 dBc has compressed its fundamentals by 0.26 dB
+    worst = max(20 * np.log10(t / f) for f, t in zip(fundamental, third))
+    if worst > MAX_IM3_DBC:
+        raise MeasureError("IM3 at %.1f dBc, above %g dBc, so the record is compressed"
+                           % (worst, MAX_IM3_DBC))
+    return fundamental, third
+
+
+def _sides_dbm(fundamental, third, pin_dbm):
+    return [pin_dbm + 10 * np.log10(f / t) for f, t in zip(fundamental, third)]
+
+
+def iip3_dbm(time, voltage, first, second, pin_dbm):
+    """Input third-order intercept in dBm, the worse of the two sides.
+
+    PIN_DBM is the available power of each tone.
+    """
+    if not np.isfinite(pin_dbm):
+        raise MeasureError("input power is not finite")
+    fundamental, third = products(time, voltage, first, second)
+    return float(min(_sides_dbm(fundamental, third, pin_dbm)))
+
+
+def im3_slope(runs, first, second):
+    """dB of third-order output per dB of tone level between two runs.
+
+    RUNS holds two (pin_dbm, time, voltage) in either order. The slope is
+    taken on the side that sets the IIP3 at the higher level.
+    """
+    if len(runs) != 2:
+        raise MeasureError("the slope needs exactly two runs, not %d" % len(runs))
+    (low_dbm, *low_record), (high_dbm, *high_record) = sorted(runs, key=lambda run: run[0])
+    if not (np.isfinite(low_dbm) and np.isfinite(high_dbm)):
+        raise MeasureError("input power is not finite")
+    if high_dbm - low_dbm < MIN_LEVEL_STEP_DB:
+        raise MeasureError("tone levels %g and %g dBm are too close for a slope"
+                           % (low_dbm, high_dbm))
+
+    high_fundamental, high_third = products(*high_record, first, second)
+    _, low_third = products(*low_record, first, second)
+    sides = _sides_dbm(high_fundamental, high_third, high_dbm)
+    side = int(np.argmin(sides))
+    return float(20 * np.log10(high_third[side] / low_third[side]) / (high_dbm - low_dbm))

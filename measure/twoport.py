@@ -41,8 +41,14 @@ def read(path):
     return network
 
 
+def _finite(network):
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError("non-finite S-parameters")
+
+
 def _in_band(network, start, stop):
     """Indices of the points from START to STOP, which the file must cover."""
+    _finite(network)
     if not start <= stop:
         raise MeasureError("band %g to %g Hz is reversed" % (start, stop))
     frequency = network.f
@@ -58,6 +64,7 @@ def _in_band(network, start, stop):
 
 def _admittance_at(network, frequency):
     """Y-matrix at FREQUENCY, linear between the file's points."""
+    _finite(network)
     points = network.f
     slack = RELATIVE_TOLERANCE * frequency
     if frequency < points[0] - slack or frequency > points[-1] + slack:
@@ -114,9 +121,10 @@ def stability(network, start, stop):
     delta = np.abs(s11 * s22 - s12 * s21)
     coupling = np.abs(s12 * s21)
 
-    # a unilateral point has no feedback path, so its K is infinite
+    # a unilateral point is stable only when |S11| and |S22| are both below 1
+    matched = (np.abs(s11) < 1) & (np.abs(s22) < 1)
     with np.errstate(divide="ignore", invalid="ignore"):
         k = np.where(coupling > 0,
                      (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) / (2 * coupling),
-                     np.inf)
+                     np.where(matched, np.inf, -np.inf))
     return float(np.min(k)), float(np.max(delta))

@@ -47,7 +47,7 @@ The specification holds gain, S11 and NF on the extracted core. lna_core is not 
 
 ## Tools
 
-The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Yosys and the SKY130 kit under PDK_ROOT, and Python with scikit-rf and pytest, which `make test` installs with pip.
+The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Yosys and the SKY130 kit under PDK_ROOT, and Python with scikit-rf, SciPy and pytest, which `make test` installs with pip.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -56,7 +56,7 @@ Two commands do the whole set-up on a fresh machine:
 | `make run` | builds the logic for ngspice and runs the macro bench at tt_27_1v80 |
 | `make test` | what CI does: the tests, `signoff run` on each configuration in signoff/, and the pending list |
 
-Runs too long for CI are make targets that write their figures, failures too, under doc/runs: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu` and `review-midscale`. `make plots` redraws the datasheet's plots from the last `signoff run` (it needs matplotlib).
+Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale` and `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80). `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make plots` redraws the datasheet's plots from the last `signoff run` (it needs matplotlib).
 
 ## Interface
 

@@ -47,7 +47,7 @@ From `make review-midscale` (doc/runs/midscale.txt), schematic. The code is held
 | IIP3, transistor two-tone run (dBm) | -12.83 | | | |
 | supply power, RF off (mW) | 22.56 | | | |
 
-At midscale the current is above the calibrated value at every corner but ss_125_1v62, so gain and power are higher and S11 at ff_m40_1v98 is 0.9 dB worse. The power at midscale is above the 22 mW that the specification allows after calibration.
+Code 32 is above the code that the calibration holds at every corner (26, 25, 14 and 13 in the rf bench), so the current at midscale is higher at all four. Gain is higher and NF lower at every corner, ss_125_1v62 included (27.34 against 26.52 dB, 3.92 against 4.10 dB), and S11 at ff_m40_1v98 is 0.9 dB worse. The power at midscale is above the 22 mW that the specification allows after calibration.
 
 ## Calibration
 

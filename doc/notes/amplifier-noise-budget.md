@@ -29,10 +29,10 @@ The t0 review bench gives these crossings for Mr at W 43.75 L 0.15:
 
 | Corner | T0 | Against tt |
 |---|---|---|
-| tt_27_1v80 | 0.7857 | 0 |
-| ss_125_1v62 | 0.8025 | +2.1% |
+| tt_27_1v80 | 0.7856 | 0 |
+| ss_125_1v62 | 0.8024 | +2.1% |
 | ss_m40_1v62 | 0.7842 | -0.2% |
-| ff_m40_1v98 | 0.7593 | -3.4% |
+| ff_m40_1v98 | 0.7589 | -3.4% |
 
 The cal bench's T0 must follow the replica, or the cal row reads about 6% low at tt.
 
