@@ -2,8 +2,11 @@
 
 from benches import calibrate, sim
 
-# crossing of gm(Mr) Rgm at the typical corner, from the t0 review bench
-T0 = 0.7856
+# midpoint of the lowest and highest corner crossings of gm(Mr) Rgm (ff_m40_1v98 0.7597, ss_125_1v62 0.8070, t0 review run)
+T0 = 0.7834
+
+# T0 over the typical crossing (0.7870), which the t0 bench measures and holds T0 against
+T0_OVER_TYPICAL = 0.9954
 
 STRIPS = 8
 
@@ -29,13 +32,18 @@ def operating_point_deck(env, code):
         + ".endc\n.end\n")
 
 
-def body(env):
-    result = calibrate.calibrate(env)
-    log = sim.run(env, "replica", operating_point_deck(env, result.code))
+def replica_error(env, code):
+    """gm(Mr) Rgm against T0 at CODE, in percent, with gm(Mr) and Rgm."""
+    log = sim.run(env, "replica", operating_point_deck(env, code))
     gm_replica, rgm, current = sim.need(sim.figures(log), "gm_replica", "rgm_ohm", "rgm_current")
     if current <= 0:
         raise sim.BenchError("no current in Rgm: feed A is off")
-    error = (gm_replica * rgm / T0 - 1) * 100
+    return (gm_replica * rgm / T0 - 1) * 100, gm_replica, rgm
+
+
+def body(env):
+    result = calibrate.calibrate(env)
+    error, gm_replica, rgm = replica_error(env, result.code)
     sim.report(done_cycles=result.done_cycles, gmr_error_pct=error, code=result.code,
                gm_replica_ms=gm_replica * 1e3, rgm_ohm=rgm)
 

@@ -1,23 +1,13 @@
-"""gm_cal block run: the constant-gm crossing and its error shares.
-
-t0 is gm(Mr) times Rgm at the IDAC current where the comparison changes
-sign, with Rgm taken from its own voltage and current and STEP low.
-drift_pct is the crossing without mismatch against T0_TYPICAL, mismatch_pct
-is this sample's crossing against the same corner without mismatch, and
-quantization_pct is half a DAC unit (the HALF centring) in gm at the crossing.
-error_pct adds the three magnitudes.
-"""
-
 import math
 import re
 from pathlib import Path
 
 from benches import sim
-from benches.cal import T0 as T0_TYPICAL
+from benches.cal import T0, T0_OVER_TYPICAL
 
-DAC_UNIT = 2.35e-6
+DAC_UNIT = 3.05e-6
 IDAC_LOW = 50e-6
-IDAC_HIGH = 200e-6
+IDAC_HIGH = 260e-6
 TRIALS = 12
 CYCLE = 62.5e-9
 
@@ -138,13 +128,18 @@ def body(env):
     sample = crossing(env, "t0", nominal=False)
     nominal = crossing(env, "t0_nominal", nominal=True) if mismatch else sample
 
+    # half a dac unit in gm at the crossing, the most that HALF leaves
     quantization = 100 * 0.5 * DAC_UNIT / (1e-6 * sample["idac_ua"]) * sample["slope"]
-    drift = 100 * (nominal["t0"] / T0_TYPICAL - 1)
+    drift = 100 * (nominal["t0"] / T0 - 1)
     share = 100 * (sample["t0"] / nominal["t0"] - 1)
+
+    # T0 against what its definition gives from this corner's crossing; the row reads it at tt only
+    constant_error = 100 * (T0 / (T0_OVER_TYPICAL * nominal["t0"]) - 1)
+
     sim.report(t0=sample["t0"], t0_nominal=nominal["t0"], idac_ua=sample["idac_ua"],
                feed_ua=sample["feed_ua"], gm_ms=sample["gm_ms"], rgm_ohm=sample["rgm_ohm"],
                quantization_pct=quantization, drift_pct=drift, mismatch_pct=share,
-               error_pct=quantization + abs(drift) + abs(share))
+               error_pct=quantization + abs(drift) + abs(share), constant_error_pct=constant_error)
 
 
 if __name__ == "__main__":
