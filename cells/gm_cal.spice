@@ -1,8 +1,15 @@
 .subckt gm_cal VDD VSS VBP VBPC VAZ CALEN CALENN STEP STEPN AZ AZN INP INN
 
+* feed cascode gate: its own divider, higher than VBPC, on only while calen is high
+* the feeds see vgs(2i) of mr on their drains, about 0.1 V above d1, so their cascodes need a higher gate than the load's.
+xfen FE CALENN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch, a few mV at 6 uA
+xfq VF VF FE VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a sixteenth of a load unit, as in bias
+xrfa VF VFC VSS sky130_fd_pr__res_high_po w=0.35 l=29.4 $ about 27 kohm
+xrfb VFC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40.6 $ about 38 kohm, vfc near 0.58 of vf against 0.28 for VBPC
+
 * cascode gates, pulled to vdd when idle
-xcgon VBPC CALEN CG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ cascode gate pass, carries no dc current
-xcgop VBPC CALENN CG VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ as xcgon, pmos half
+xcgon VFC CALEN CG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ cascode gate pass, carries no dc current
+xcgop VFC CALENN CG VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ as xcgon, pmos half
 xcgoff CG CALEN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ pulls the cascode gates to vdd, feeds off after done
 xcbon CG STEP CGB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ as xcgon, steers feed b into mr
 xcbop CG STEPN CGB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ as xcgop
@@ -13,29 +20,29 @@ xcdoff CGD STEPN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58
 
 * feed a, 8 units into mr
 xsa SA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 load units
-xca D CG SA VDD sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ 8 load cascodes
+xca D CG SA VDD sky130_fd_pr__pfet_01v8 W=108 L=0.15 nf=24 ad=15.66 as=16.96 pd=60.96 ps=66.04 $ three times 8 load cascodes, so the feed keeps its vdsat with D at vgs(2i)
 
 * feed b, 8 units, into mr while step is high and into rgm while it is low
 xsb SB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 load units
-xcb D CGB SB VDD sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ 8 load cascodes
-xcr DR CGD SB VDD sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ other side of the steering pair
+xcb D CGB SB VDD sky130_fd_pr__pfet_01v8 W=108 L=0.15 nf=24 ad=15.66 as=16.96 pd=60.96 ps=66.04 $ as xca
+xcr DR CGD SB VDD sky130_fd_pr__pfet_01v8 W=108 L=0.15 nf=24 ad=15.66 as=16.96 pd=60.96 ps=66.04 $ as xca, other side of the steering pair
 
 * copy of mr above rgm
 * it holds feed b at vgs(i) + i rgm, which equals vgs(2i) at the crossing, so feed b sees the same drain voltage on both sides.
-xmd DR DR R VSS sky130_fd_pr__nfet_01v8 W=43.75 L=0.15 nf=5 ad=6.34 as=6.66 pd=45.2 ps=47.46 $ as mr
+xmd DR DR R VSS sky130_fd_pr__nfet_01v8 W=63 L=0.15 nf=18 ad=9.135 as=10.15 pd=68.22 ps=75.8 $ as mr
 
 * rgm to ground, eight strips in parallel
-xrgm1 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ 77.9 ohm at tt for gm1 near 80 ms, long strips keep the head under a seventh
-xrgm2 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ as xrgm1
-xrgm3 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ as xrgm1
-xrgm4 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ as xrgm1
-xrgm5 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ as xrgm1
-xrgm6 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ as xrgm1
-xrgm7 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ as xrgm1
-xrgm8 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=9.712 $ as xrgm1
+xrgm1 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ 63 ohm at tt for gm1 near 97 ms, long strips keep the head near an eighth
+xrgm2 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ as xrgm1
+xrgm3 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ as xrgm1
+xrgm4 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ as xrgm1
+xrgm5 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ as xrgm1
+xrgm6 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ as xrgm1
+xrgm7 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ as xrgm1
+xrgm8 R VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 $ as xrgm1
 
 * replica
-xmr D D VSS VSS sky130_fd_pr__nfet_01v8 W=43.75 L=0.15 nf=5 ad=6.34 as=6.66 pd=45.2 ps=47.46 $ w1/8 at l1: five of m1's 40 fingers
+xmr D D VSS VSS sky130_fd_pr__nfet_01v8 W=63 L=0.15 nf=18 ad=9.135 as=10.15 pd=68.22 ps=75.8 $ w1/8 at l1: 18 of m1's 144 fingers of 3.5 um
 cw_d D VSS 30f $ wire estimate
 cw_r R VSS 30f $ wire estimate
 

@@ -1,35 +1,44 @@
 .subckt lna_core VDD VSS RFIN TANK MIX VBP VBPC VCAS
 
 * input stage
-xcin RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=150 l=150 $ 45 pf, its reactance adds to the input susceptance
-xm1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=40 ad=50.75 as=53.29 pd=361.6 ps=379.7 $ 80 ms at 7.7 ma, l 0.15 for the lower channel noise
-xcf D1 G1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 ff, cgd1 adds about 100 ff
-xrb D1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.2 $ about 1.1 kohm, its feedback trims the input susceptance
-xcl D1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ small, because m2 and the load already give cl near 5 cf
+xcin RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 3 x 3 units of 30 um, 16 pf: a larger cin adds more bottom plate on g1 than it saves in series reactance
+xm1 D1 GATE1 SOURCE1 VSS sky130_fd_pr__nfet_01v8 w=504 l=0.15 nf=144 ad=73.08 as=74.09 pd=545.8 ps=553.3 $ 144 fingers of 3.5 um for about 1.2 ohm of gate, wide for gm/id near 12 at tt
+xcf G1 D1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 85 ff plus cgd1, sets g at ss_125_1v62 just above 18 ms
+xrb D1 G1 VSS sky130_fd_pr__res_high_po w=1.41 l=0.3 $ about 350 ohm, cancels most of the input susceptance
+xcl D1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ token 8 ff, m2's gate through xcc2 is the rest of cl
 
 * load, 64 units of w 40 l 0.5, each with a w 4.5 l 0.15 cascode
 * the cascode is kept narrow because its drain capacitance lands on d1
 xmp S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2560 l=0.5 nf=256 ad=371.2 as=374.1 pd=2634 ps=2655 $ 64 units, gm/id near 8 keeps its noise a small share of m1's
 xmpc D1 VBPC S1 VDD sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=64 ad=41.76 as=43.06 pd=306.6 ps=316.1 $ 64 cascode units, narrow to keep drain capacitance off d1
 
-* second stage
-xm2 S2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=20 ad=25.38 as=27.91 pd=180.8 ps=198.9 $ 3.3 ma with s2 near 0.52 v, same l as m1
-xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ cascode at m2's current density, isolates the tank from d1
-xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ 1.5 pf, tunes 2 nh with cdb3 and the mixer to 2.44 ghz
-xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, about 1 db of loss into the mixer
+* second stage, ac-coupled
+xcc2 D1 G2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 2 x 2 units of 30 um, 7.2 pf, large against m2's gate so little of d1's swing is lost
+xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=32 ad=40.6 as=43.14 pd=289.3 ps=307.4 $ 32 copies of xm2b, 3.3 ma and gm/id near 13 at tt
+xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ near the vcas replica's density, isolates the tank from d1
+xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pf, tunes 2 nh with cdb3 and the mixer to 2.44 ghz
+xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 2 x 2 units of 20 um, 3.2 pf, about 1 db of loss into the mixer
+
+* stage 2 bias
+* one load unit feeds a one-finger copy of m2, so i2 follows the held code at about 0.42 i1 and the gain tracks the calibration.
+xmp2 FEED2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ one load unit
+xmp2c VB2 VBPC FEED2 VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one load cascode unit
+xm2b VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 nf=1 ad=2.538 as=2.538 pd=18.08 ps=18.08 $ one finger of m2
+xrg2 G2 VB2 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, keeps the gate feed off d1
+xcb2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, holds the diode's noise off g2
 
 * bias bypass
-xcbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf, holds the load gate to vdd at rf
+xcbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 2 x 2 units of 22.5 um, 4 pf, holds the load gate to vdd at rf
 xcbpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf, as xcbp
 xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf, grounds the m3 gate at rf
 
 * supply decap, eight damped sections of 6 pf and about 50 ohm, and 15 pf undamped
 * the undamped part holds vdd near 4 ohm at 2.44 ghz, because the return current of stage 2 through vdd otherwise adds about 1.4 ms of conductance to d1.
 * the damped sections hold the package resonance near 0.9 ghz to a q of about 0.75.
-xcu1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf undamped
+xcu1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 2 x 2 units of 25 um, 5 pf undamped
 xcu2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcu1
 xcu3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcu1
-xcd1 VDD n1 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pf section
+xcd1 VDD n1 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 2 x 2 units of 27.5 um, 6 pf section
 xrd1a n1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ two strips, about 50 ohm per section
 xrd1b n1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as xrd1a
 xcd2 VDD n2 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
@@ -54,9 +63,32 @@ xcd8 VDD n8 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
 xrd8a n8 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
 xrd8b n8 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
 
-* wire estimates
-cw_rfin RFIN VSS 20f $ wire estimate
-cw_d1 D1 VSS 15f $ wire estimate
-cw_tank TANK VSS 30f $ wire estimate
-cw_mix MIX VSS 20f $ wire estimate
+* m1 gate and source metal
+* 144 fingers of 3.5 um contacted at both ends: (48.2 x 3.5 / (12 x 0.15) + 152 / 2) / 144
+rg1 G1 GATE1 1.18 $ gate resistance estimate
+rs1 SOURCE1 VSS 0.2 $ source strap estimate
+
+* met3 bottom plates, 12.37 af/um2 and 40.99 af/um over the perimeter of every unit
+* xcl, xcb2, xccas and xcu1 to xcu3 have their bottom plate on vss and need none.
+cp_cin G1 VSS 144.5f $ bottom plate estimate, xcin
+cp_cf D1 VSS 1.6f $ bottom plate estimate, xcf
+cp_cc2 G2 VSS 64.2f $ bottom plate estimate, xcc2
+cp_c2 VDD VSS 13.0f $ bottom plate estimate, xc2
+cp_cc MIX VSS 32.9f $ bottom plate estimate, xcc
+cp_cbp VDD VSS 39.8f $ bottom plate estimate, xcbp
+cp_cbpc VDD VSS 39.8f $ bottom plate estimate, xcbpc
+cp_cd1 n1 VSS 55.5f $ bottom plate estimate, xcd1
+cp_cd2 n2 VSS 55.5f $ bottom plate estimate, xcd2
+cp_cd3 n3 VSS 55.5f $ bottom plate estimate, xcd3
+cp_cd4 n4 VSS 55.5f $ bottom plate estimate, xcd4
+cp_cd5 n5 VSS 55.5f $ bottom plate estimate, xcd5
+cp_cd6 n6 VSS 55.5f $ bottom plate estimate, xcd6
+cp_cd7 n7 VSS 55.5f $ bottom plate estimate, xcd7
+cp_cd8 n8 VSS 55.5f $ bottom plate estimate, xcd8
+
+* wiring
+cw_g1 G1 VSS 30f $ wire estimate
+cw_d1 D1 VSS 50f $ wire estimate
+cw_tank TANK VSS 50f $ wire estimate
+cw_mix MIX VSS 30f $ wire estimate
 .ends lna_core
