@@ -2,9 +2,12 @@ CONFIG := signoff/bowcap.toml
 CORNERS := tt_27_1v80 ss_125_1v62 ss_m40_1v62 ff_m40_1v98
 SIM := signoff sim $(CONFIG)
 RUNS := doc/runs
+REVIEW := build/review
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cosim run test deps pytest signoff pending lint clean plots \
-	review review-zin review-t0 review-comparator review-cpu review-midscale
+.PHONY: all cosim layout run test deps pytest signoff pending lint clean plots record crossings \
+	review review-zin review-t0 review-comparator review-cpu review-midscale \
+	review-match-mismatch review-headroom
 
 all: cosim
 
@@ -14,18 +17,24 @@ cosim:
 lint:
 	$(MAKE) -C rtl lint
 
+# lna_core drawn, extracted by signoff, and its fingers and mim units merged for simulation
+layout:
+	$(PYTHON_EXE) layout/lna_core.py
+	signoff extract layout/extract.toml lna_core
+	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+
 # the macro bench at the typical corner
-run: cosim
+run: cosim layout
 	$(SIM) macro --corner tt_27_1v80
 
 # python packages that the measurement code and its tests import
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir scikit-rf pytest
+	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir scikit-rf scipy pytest
 
 pytest: deps cosim
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
@@ -38,47 +47,98 @@ pending:
 
 test: deps pytest signoff pending
 
-# review runs, too long for CI; each writes its figures, failures too, under doc/runs
-review: review-zin review-t0 review-comparator review-cpu review-midscale
+# review runs, too long for CI; each writes its figures, failures too, under doc/runs, and
+# fails when a run fails
+review: review-zin review-t0 review-comparator review-cpu review-midscale review-match-mismatch review-headroom
+
+review-%: SHELL := /bin/bash
+
+# one review run: $(1) is the command, $(2) its log, $(3) the lines to drop; a failed run keeps its whole log
+review_run = if $(1) > $(2) 2>&1; then grep -v $(3) $(2) || true; else status=1; cat $(2); echo "FAILED: $(1)"; fi
 
 review-zin:
-	@mkdir -p $(RUNS)
-	@for corner in $(CORNERS); do \
-		echo "== zin $$corner"; $(SIM) zin --corner $$corner 2>&1 | grep -v '^row \|not measured' ; \
-	done | tee $(RUNS)/zin.txt
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
+		echo "== zin $$corner"; \
+		$(call review_run,$(SIM) zin --corner $$corner --out $(REVIEW)/zin,$(REVIEW)/zin.log,'^row '); \
+	done; exit $$status ) | tee $(RUNS)/zin.txt
 
 review-t0: cosim
-	@mkdir -p $(RUNS)
-	@( for corner in $(CORNERS); do \
-		echo "== t0 $$corner"; $(SIM) t0 --corner $$corner 2>&1 | grep -v '^row \|not measured'; \
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
+		echo "== t0 $$corner"; \
+		$(call review_run,$(SIM) t0 --corner $$corner --out $(REVIEW)/t0,$(REVIEW)/t0.log,'^row '); \
 	done; echo "== t0 tt_27_1v80, 20 samples"; \
-	$(SIM) t0 --corner tt_27_1v80 --samples 20 2>&1 | grep -v '^row \|not measured' ) | tee $(RUNS)/t0.txt
+	$(call review_run,$(SIM) t0 --corner tt_27_1v80 --samples 20 --out $(REVIEW)/t0,$(REVIEW)/t0.log,'^row '); \
+	exit $$status ) | tee $(RUNS)/t0.txt
 
 review-comparator:
-	@mkdir -p $(RUNS)
-	@for corner in tt_27_1v80 ss_m40_1v62 ff_m40_1v98; do \
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for corner in tt_27_1v80 ss_m40_1v62 ff_m40_1v98; do \
 		echo "== comparator $$corner, 20 samples"; \
-		$(SIM) comparator --corner $$corner --samples 20 2>&1 | grep -v '^row \|not measured'; \
-	done | tee $(RUNS)/comparator.txt
+		$(call review_run,$(SIM) comparator --corner $$corner --samples 20 --out $(REVIEW)/comparator,$(REVIEW)/comparator.log,'^row '); \
+	done; exit $$status ) | tee $(RUNS)/comparator.txt
 
 # cpu time of one run of each bench at the typical corner, children included
 review-cpu: cosim
-	@mkdir -p $(RUNS)
-	@for bench in rf stability cal power twotone macro startup; do \
-		/usr/bin/time -f "$$bench cpu_s = %U user, %S sys, %e wall" \
-			$(SIM) $$bench --corner tt_27_1v80 --samples 0 --out build/cpu_$$bench > build/cpu_$$bench.log 2>&1 || echo "$$bench failed"; \
-		tail -n 1 build/cpu_$$bench.log; \
-	done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/cpu.txt
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for bench in rf stability cal power twotone macro startup; do \
+		if /usr/bin/time -f "$$bench cpu_s = %U user, %S sys, %e wall" \
+			$(SIM) $$bench --corner tt_27_1v80 --samples 0 --out $(REVIEW)/cpu_$$bench > $(REVIEW)/cpu_$$bench.log 2>&1; then \
+			tail -n 1 $(REVIEW)/cpu_$$bench.log; \
+		else status=1; grep -v '^row \|^Not a sign-off' $(REVIEW)/cpu_$$bench.log; echo "FAILED: $$bench"; fi; \
+	done; exit $$status ) | tee $(RUNS)/cpu.txt
 
 # datasheet figures at the reset code, without calibration
 review-midscale: cosim
-	@mkdir -p $(RUNS)
-	@( for corner in $(CORNERS); do \
-		echo "== rf_midscale $$corner"; $(SIM) rf_midscale --corner $$corner --out build/midscale_rf 2>&1 | head -n 1; \
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
+		echo "== rf_midscale $$corner"; \
+		$(call review_run,$(SIM) rf_midscale --corner $$corner --out $(REVIEW)/midscale_rf,$(REVIEW)/midscale_rf.log,'^row \|^Not a sign-off'); \
 	done; \
 	for bench in twotone_midscale power_midscale; do \
-		echo "== $$bench tt_27_1v80"; $(SIM) $$bench --corner tt_27_1v80 --out build/midscale_$$bench 2>&1 | head -n 1; \
-	done ) | tee $(RUNS)/midscale.txt
+		echo "== $$bench tt_27_1v80"; \
+		$(call review_run,$(SIM) $$bench --corner tt_27_1v80 --out $(REVIEW)/midscale_$$bench,$(REVIEW)/midscale_$$bench.log,'^row \|^Not a sign-off'); \
+	done; exit $$status ) | tee $(RUNS)/midscale.txt
+
+# rf figures over 20 mismatch samples at the typical corner, each with its own calibration
+review-match-mismatch: cosim
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; echo "== rf tt_27_1v80, 20 samples"; \
+		$(call review_run,$(SIM) rf --corner tt_27_1v80 --samples 20 --out $(REVIEW)/match_mismatch,$(REVIEW)/match_mismatch.log,'^row '); \
+	exit $$status ) | tee $(RUNS)/match-mismatch.txt
+
+# saturation margins at the held code and 8 codes either side, at the slow corners and the crossings
+HEADROOM_CORNERS := ss_m40_1v62 ss_125_1v62
+CROSSINGS := ff_125_1v62_high ff_125_1v62_low ss_125_1v62_low ff_m40_1v98_high ss_m40_1v98 tt_125_1v62 tt_m40_1v98
+
+review-headroom:
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for corner in $(HEADROOM_CORNERS) $(CROSSINGS); do \
+		case " $(CROSSINGS) " in *" $$corner "*) config=signoff/crossings.toml;; *) config=$(CONFIG);; esac; \
+		echo "== headroom $$corner"; \
+		$(call review_run,signoff sim $$config headroom --corner $$corner --out $(REVIEW)/headroom,$(REVIEW)/headroom.log,'^row \|^Not a sign-off'); \
+		cat $(REVIEW)/headroom/spec/headroom/$$corner/command.log 2>/dev/null; \
+	done; exit $$status ) | tee $(RUNS)/headroom.txt
+
+# the tables of the last `signoff run` of each configuration, into doc/runs; a partial run is refused
+export VERDICT := import json, sys; report = json.load(open(sys.argv[1])); \
+	partial = report.get("not_run") or report.get("early"); \
+	sys.exit("%s: a partial run (--only or --early)" % sys.argv[1]) if partial else print(report["verdict"])
+
+record:
+	@mkdir -p $(RUNS)
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		for file in report.json spec/table.md spec/values.csv; do \
+			test -s build/signoff/$$name/$$file || { echo "no build/signoff/$$name/$$file: run signoff run $$config first"; exit 1; }; \
+		done; \
+		verdict=$$(python3 -c "$$VERDICT" build/signoff/$$name/report.json) || exit 1; \
+		{ echo "Made by \`signoff run $$config\`, verdict $$verdict."; echo; cat build/signoff/$$name/spec/table.md; } > $(RUNS)/$$name.table.md; \
+		{ echo "# made by signoff run $$config, verdict $$verdict"; cat build/signoff/$$name/spec/values.csv; } > $(RUNS)/$$name.values.csv; \
+		echo "$(RUNS)/$$name.table.md, $(RUNS)/$$name.values.csv"; \
+	done
 
 plots:
 	python3 doc/plots/make_plots.py

@@ -2,11 +2,11 @@
 
 from benches import calibrate, sim
 
-# midpoint of the lowest and highest corner crossings of gm(Mr) Rgm (ff_m40_1v98 0.7597, ss_125_1v62 0.8070, t0 review run)
-T0 = 0.7834
+# midpoint of the lowest and highest corner crossings of gm(Mr) Rgm (ff_m40_1v98 0.7651, ss_125_1v62 0.7784, t0 bench)
+T0 = 0.7717
 
-# T0 over the typical crossing (0.7870), which the t0 bench measures and holds T0 against
-T0_OVER_TYPICAL = 0.9954
+# T0 over the typical crossing (0.7712), which the t0 bench measures and holds T0 against
+T0_OVER_TYPICAL = 1.0006
 
 STRIPS = 8
 

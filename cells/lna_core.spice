@@ -2,9 +2,9 @@
 
 * input stage
 xcin RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 3 x 3 units of 30 um, 16 pf: a larger cin adds more bottom plate on g1 than it saves in series reactance
-xm1 D1 GATE1 SOURCE1 VSS sky130_fd_pr__nfet_01v8 w=504 l=0.15 nf=144 ad=73.08 as=74.09 pd=545.8 ps=553.3 $ 144 fingers of 3.5 um for about 1.2 ohm of gate, wide for gm/id near 12 at tt
+xm1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=0.15 nf=144 ad=73.08 as=74.09 pd=545.8 ps=553.3 $ 144 fingers of 3.5 um for about 1.2 ohm of gate, wide for gm/id near 12 at tt
 xcf G1 D1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 85 ff plus cgd1, sets g at ss_125_1v62 just above 18 ms
-xrb D1 G1 VSS sky130_fd_pr__res_high_po w=1.41 l=0.3 $ about 350 ohm, cancels most of the input susceptance
+xrb D1 G1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.8 $ about 350 ohm, body at least 0.51 long for the kit rules, cancels most of the input susceptance
 xcl D1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ token 8 ff, m2's gate through xcc2 is the rest of cl
 
 * load, 64 units of w 40 l 0.5, each with a w 4.5 l 0.15 cascode
@@ -39,56 +39,27 @@ xcu1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 2 x 2 units of 25 um, 5 pf u
 xcu2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcu1
 xcu3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcu1
 xcd1 VDD n1 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 2 x 2 units of 27.5 um, 6 pf section
-xrd1a n1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ two strips, about 50 ohm per section
-xrd1b n1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as xrd1a
-xcd2 VDD n2 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
-xrd2a n2 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xrd2b n2 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xcd3 VDD n3 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
-xrd3a n3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xrd3b n3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xcd4 VDD n4 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
-xrd4a n4 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xrd4b n4 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xcd5 VDD n5 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
-xrd5a n5 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xrd5b n5 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xcd6 VDD n6 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
-xrd6a n6 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xrd6b n6 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xcd7 VDD n7 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
-xrd7a n7 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xrd7b n7 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xcd8 VDD n8 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as section 1
-xrd8a n8 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-xrd8b n8 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ as section 1
-
-* m1 gate and source metal
-* 144 fingers of 3.5 um contacted at both ends: (48.2 x 3.5 / (12 x 0.15) + 152 / 2) / 144
-rg1 G1 GATE1 1.18 $ gate resistance estimate
-rs1 SOURCE1 VSS 0.2 $ source strap estimate
-
-* met3 bottom plates, 12.37 af/um2 and 40.99 af/um over the perimeter of every unit
-* xcl, xcb2, xccas and xcu1 to xcu3 have their bottom plate on vss and need none.
-cp_cin G1 VSS 144.5f $ bottom plate estimate, xcin
-cp_cf D1 VSS 1.6f $ bottom plate estimate, xcf
-cp_cc2 G2 VSS 64.2f $ bottom plate estimate, xcc2
-cp_c2 VDD VSS 13.0f $ bottom plate estimate, xc2
-cp_cc MIX VSS 32.9f $ bottom plate estimate, xcc
-cp_cbp VDD VSS 39.8f $ bottom plate estimate, xcbp
-cp_cbpc VDD VSS 39.8f $ bottom plate estimate, xcbpc
-cp_cd1 n1 VSS 55.5f $ bottom plate estimate, xcd1
-cp_cd2 n2 VSS 55.5f $ bottom plate estimate, xcd2
-cp_cd3 n3 VSS 55.5f $ bottom plate estimate, xcd3
-cp_cd4 n4 VSS 55.5f $ bottom plate estimate, xcd4
-cp_cd5 n5 VSS 55.5f $ bottom plate estimate, xcd5
-cp_cd6 n6 VSS 55.5f $ bottom plate estimate, xcd6
-cp_cd7 n7 VSS 55.5f $ bottom plate estimate, xcd7
-cp_cd8 n8 VSS 55.5f $ bottom plate estimate, xcd8
-
-* wiring
-cw_g1 G1 VSS 30f $ wire estimate
-cw_d1 D1 VSS 50f $ wire estimate
-cw_tank TANK VSS 50f $ wire estimate
-cw_mix MIX VSS 30f $ wire estimate
+xrd1a n1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52 $ two strips, about 50 ohm per section
+xrd1b n1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52 $ as xrd1a
+xcd2 VDD n2 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrd2a n2 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrd2b n2 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xcd3 VDD n3 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrd3a n3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrd3b n3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xcd4 VDD n4 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrd4a n4 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrd4b n4 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xcd5 VDD n5 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrd5a n5 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrd5b n5 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xcd6 VDD n6 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrd6a n6 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrd6b n6 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xcd7 VDD n7 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrd7a n7 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrd7b n7 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xcd8 VDD n8 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrd8a n8 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrd8b n8 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
 .ends lna_core

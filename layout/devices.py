@@ -84,11 +84,12 @@ class Mos:
     BUS_GAP = 300  # gate bar to bus
 
     def __init__(self, canvas, kind, finger, length, fingers, x, y, bus=1000, dummies=False,
-                 tap="outer", gate_metal=290):
+                 tap="outer", gate_metal=290, both_ends=False, flip=False):
         self.canvas, self.kind = canvas, kind
         self.finger, self.length, self.fingers = finger, length, fingers
         self.x, self.y, self.bus = x, y, bus
         self.dummies, self.tap, self.gate_metal = dummies, tap, gate_metal
+        self.both_ends, self.flip = both_ends, flip
         self.width = 2 * self.END + fingers * length + (fingers - 1) * self.INNER
         self.draw()
 
@@ -126,10 +127,14 @@ class Mos:
                 c.box("licon", centre - 85, low + 80, centre + 85, high - 80)
                 c.box("mcon", centre - 85, low + 80, centre + 85, high - 80)
         extra = self.gate_metal - 290
-        c.box("met1", self.x - 440, bar_low[0] + 20 - extra, last + 140, bar_low[1] - 20)
-        c.box("met1", self.x - 440, bar_high[0] + 20, last + 140, bar_high[1] - 20 + extra)
+        reach = self.x + self.width + 440 if self.both_ends else last + 140
+        c.box("met1", self.x - 440, bar_low[0] + 20 - extra, reach, bar_low[1] - 20)
+        c.box("met1", self.x - 440, bar_high[0] + 20, reach, bar_high[1] - 20 + extra)
         self.gate = (self.x - 440, bar_low[0] + 20 - extra, self.x - 140, bar_high[1] - 20 + extra)
         c.box("met1", *self.gate)
+        if self.both_ends:
+            self.gate_right = (reach - 300, self.gate[1], reach, self.gate[3])
+            c.box("met1", *self.gate_right)
         bar_low = (bar_low[0] - extra, bar_low[1])
         bar_high = (bar_high[0], bar_high[1] + extra)
 
@@ -156,14 +161,16 @@ class Mos:
                 c.box("mcon", cx - 85, yy, cx + 85, yy + 170)
             c.box("met1", cx - 130, metal_low, cx + 130, metal_high)
             c.cuts("via", cx - 75, metal_low + 85, cx + 75, metal_high - 85)
-            if j % 2 == 0:
+            if (j % 2 == 0) != self.flip:
                 c.box("met2", cx - 130, source_bus[0], cx + 130, metal_high)
             else:
                 c.box("met2", cx - 130, metal_low, cx + 130, drain_bus[1])
         c.box("met2", x, source_bus[0], x + self.width, source_bus[1])
         c.box("met2", x, drain_bus[0], x + self.width, drain_bus[1])
+        # bottom and top buses: the even strips go down unless the device is flipped
         self.source = (x, source_bus[0], x + self.width, source_bus[1])
         self.drain = (x, drain_bus[0], x + self.width, drain_bus[1])
+        self.bottom_bus, self.top_bus = self.source, self.drain
 
         # well and body tap
         bottom, ceiling = source_bus[0], drain_bus[1]
@@ -183,9 +190,14 @@ class Mos:
             c.box("nwell", *self.well)
 
     def tie_body(self):
-        """Join the tap below the device to its bottom bus."""
-        strap, bus = self.body, self.source
-        self.canvas.box("met1", strap[0], strap[1], strap[2], bus[3])
+        """Join the tap to the bus beside it."""
+        strap = self.body
+        if strap[1] < self.bottom_bus[1]:
+            bus = self.bottom_bus
+            self.canvas.box("met1", strap[0], strap[1], strap[2], bus[3])
+        else:
+            bus = self.top_bus
+            self.canvas.box("met1", strap[0], bus[1], strap[2], strap[3])
         self.canvas.cuts("via", bus[0] + 100, bus[1] + 85, bus[2] - 100, bus[3] - 85)
 
     def tap_strip(self, y, implant):

@@ -12,17 +12,23 @@ ROOT = Path(__file__).resolve().parent.parent
 UM = 1000
 
 # sizes, as in cells/lna_core.spice
-M1 = dict(finger=8750, length=150, fingers=40)
+M1 = dict(finger=3500, length=150, fingers=144)
 LOAD = dict(finger=10000, length=500, fingers=64)
 LOAD_ROWS = 4
 CASCODE = dict(finger=4500, length=150, fingers=64)
-M2 = dict(finger=8750, length=150, fingers=20)
+FEED = dict(finger=10000, length=500, fingers=4)
+FEED_CASCODE = dict(finger=4500, length=150, fingers=1)
+M2 = dict(finger=8750, length=150, fingers=32)
+M2_DIODE = dict(finger=8750, length=150, fingers=1)
 M3 = dict(finger=7000, length=150, fingers=20)
-RB = dict(width=690, length=1200)
-CIN = dict(unit=30000, columns=5, rows=5)
-CF = dict(unit=5500, columns=1, rows=1)
-CL = dict(unit=4000, columns=1, rows=1)
-C2 = dict(unit=27500, columns=1, rows=1)
+RB = dict(width=2850, length=1800)
+RG2 = dict(width=350, length=20000)
+CIN = dict(unit=30000, columns=3, rows=3)
+CF = dict(unit=6500, columns=1, rows=1)
+CL = dict(unit=2000, columns=1, rows=1)
+CC2 = dict(unit=30000, columns=2, rows=2)
+CB2 = dict(unit=20000, columns=1, rows=1)
+C2 = dict(unit=26500, columns=1, rows=1)
 CC = dict(unit=20000, columns=2, rows=2)
 BYPASS = dict(unit=22500, columns=2, rows=2)
 UNDAMPED = dict(unit=25000, columns=2, rows=2, count=3)
@@ -34,125 +40,169 @@ def width_of(device):
     return 600 + device["fingers"] * device["length"] + (device["fingers"] - 1) * 290
 
 
+def height_below(device, bus, gate_metal=290):
+    """Distance from the diffusion's bottom edge down to the bottom bus's lower edge."""
+    return 250 + 330 + (gate_metal - 290) + 300 + bus
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("lna_core")
     c = Canvas(layout, cell)
-    spine = 280 * UM
+    spine = 200 * UM
 
-    # input device
-    m1 = Mos(c, "n", x=spine - width_of(M1) // 2, y=20 * UM, bus=2000, dummies=True,
-             gate_metal=1500, tap="below", **M1)
+    # input device, gate strapped at both ends, source bus doubled on met3
+    m1 = Mos(c, "n", x=spine - width_of(M1) // 2, y=32 * UM, bus=4000, dummies=True,
+             gate_metal=3000, both_ends=True, tap="below", **M1)
     m1.tie_body()
+    c.stack("met2", "met3", *m1.source)
+    strap = (m1.gate[0], m1.gate[1] + 200, m1.gate_right[2], m1.gate[1] + 2400)
+    c.box("met3", *strap)
+    c.stack("met1", "met3", m1.gate[0] - 400, strap[1], m1.gate[2], strap[3])
+    c.stack("met1", "met3", m1.gate_right[0], strap[1], m1.gate_right[2] + 400, strap[3])
 
-    # load cascode on d1, then the load rows
-    y = m1.top_edge - 1000 + 1880
-    cascode = Mos(c, "p", x=spine - width_of(CASCODE) // 2, y=y, bus=1000, tap=None, **CASCODE)
+    # load cascode on d1, tap above; load rows stacked with shared buses
+    cascode = Mos(c, "p", x=spine - width_of(CASCODE) // 2,
+                  y=m1.top_edge - 1000 + height_below(CASCODE, 1000), bus=1000, tap="above",
+                  both_ends=True, **CASCODE)
     rows = []
-    bottom = cascode.top_edge + 1500
-    for _ in range(LOAD_ROWS):
-        row = Mos(c, "p", x=spine - width_of(LOAD) // 2, y=bottom + 1880, bus=1000, tap="below", **LOAD)
-        row.tie_body()
+    base = cascode.top_edge + 1500
+    for k in range(LOAD_ROWS):
+        flip = k % 2 == 1
+        tap = "above" if k % 2 == 0 else None
+        row = Mos(c, "p", x=spine - width_of(LOAD) // 2, y=base + height_below(LOAD, 1000), bus=1000,
+                  tap=tap, flip=flip, both_ends=True, **LOAD)
         rows.append(row)
-        bottom = row.top_edge + 1500
+        base = row.top_edge + (1500 if tap else 0)
 
-    # load trunks: vdd on met3 at the left, s1 on met3 at the right, vbp on met2 further left
+    # s1: cascode top bus and the odd rows' bottom buses joined over the taps, and a trunk on the right
     left = spine - width_of(LOAD) // 2
     right = spine + width_of(LOAD) // 2
-    vdd_trunk = (left - 3500, rows[0].source[1], left - 1500, rows[-1].top_edge + 400)
-    s1_trunk = (right + 1500, cascode.drain[1], right + 3500, rows[-1].drain[3])
-    vbp_trunk = (left - 6500, rows[0].gate[1], left - 5000, rows[-1].gate[3])
-    c.box("met3", *vdd_trunk)
+    c.box("met2", cascode.top_bus[0], cascode.top_bus[1], cascode.top_bus[2], rows[0].bottom_bus[3])
+    s1_trunk = (right + 1500, cascode.top_bus[1], right + 3500, rows[-1].top_bus[3])
     c.box("met3", *s1_trunk)
-    c.box("met2", *vbp_trunk)
-    for row in rows:
-        bus = row.source
-        c.box("met2", vdd_trunk[0], bus[1], bus[0], bus[3])
-        c.cuts("via2", vdd_trunk[0] + 100, bus[1] + 100, vdd_trunk[2] - 100, bus[3] - 100)
-        bus = row.drain
+    s1_buses = [cascode.top_bus, rows[0].bottom_bus, rows[1].top_bus, rows[2].bottom_bus, rows[3].top_bus]
+    for bus in s1_buses:
         c.box("met2", bus[2], bus[1], s1_trunk[2], bus[3])
         c.cuts("via2", s1_trunk[0] + 100, bus[1] + 100, s1_trunk[2] - 100, bus[3] - 100)
-        gate = row.gate
-        middle = (gate[1] + gate[3]) // 2
-        c.box("met1", vbp_trunk[0], middle - 400, gate[2], middle + 400)
-        c.cuts("via", vbp_trunk[0] + 100, middle - 300, vbp_trunk[2] - 100, middle + 300)
-    bus = cascode.drain
-    c.box("met2", bus[2], bus[1], s1_trunk[2], bus[3])
-    c.cuts("via2", s1_trunk[0] + 100, bus[1] + 100, s1_trunk[2] - 100, bus[3] - 100)
 
-    # stage two: m2 level with m1, m3 stacked on it through the shared s2 bus
-    x2 = right + 8000
-    m2 = Mos(c, "n", x=x2, y=m1.bottom_edge + 2380, bus=1500, tap="below", **M2)
-    m2.tie_body()
-    m3 = Mos(c, "n", x=x2 + 1000, y=m2.top_edge - 1500 + 2380, bus=1500, tap="above", **M3)
-    m3.body_strap = m3.body
+    # vdd: even rows' top buses and odd rows' bottom buses joined over the taps, a trunk on the left
+    vdd_joins = []
+    for lower, upper in ((rows[0], rows[1]), (rows[2], rows[3])):
+        join = (left, lower.top_bus[1], right, upper.bottom_bus[3])
+        c.box("met2", *join)
+        tap = lower.body
+        c.cuts("via", tap[0] + 100, tap[1] + 85, tap[2] - 100, tap[3] - 85)
+        vdd_joins.append(join)
+    tap = cascode.body
+    c.box("met1", tap[0], tap[1], tap[2], tap[3])
+    vdd_trunk = (left - 6500, m1.top_edge, left - 4500, rows[-1].top_edge)
+    c.box("met3", *vdd_trunk)
+    for join in vdd_joins:
+        c.box("met2", vdd_trunk[0], join[1], join[0], join[3])
+        c.cuts("via2", vdd_trunk[0] + 100, join[1] + 100, vdd_trunk[2] - 100, join[3] - 100)
+    # the cascode's tap reaches the trunk on met1 under the s1 join
+    c.box("met1", vdd_trunk[0], tap[1], tap[0], tap[3])
+    c.stack("met1", "met3", vdd_trunk[0], tap[1], vdd_trunk[2], tap[3])
 
-    # vss: m1 and m2 source buses, and m3's tap down the right side
-    vss_bus = (2 * UM, m2.source[1], m2.source[2] + 2000, m2.source[3])
-    c.box("met2", *vss_bus)
-    vss_riser = (m3.source[2] + 500, m2.source[1], m3.source[2] + 2000, m3.body[3])
-    c.box("met3", *vss_riser)
-    c.stack("met1", "met3", m3.body[2], m3.body[1], vss_riser[2], m3.body[3])
-    c.stack("met2", "met3", vss_riser[0], m2.source[1], vss_riser[2], m2.source[3])
+    # vbp: a met1 trunk left of the rows joining their gates
+    vbp_trunk = (left - 2500, rows[0].gate[1], left - 1500, rows[-1].gate[3])
+    c.box("met1", *vbp_trunk)
+    for row in rows:
+        c.box("met1", vbp_trunk[0], row.gate[1], row.gate[2], row.gate[1] + 1000)
 
-    # d1: m1 drain and cascode buses, out to m2's gate
-    d1 = cascode.source
-    c.box("met2", d1[2], d1[1], m2.gate[2], d1[1] + 1000)
-    riser = (m2.gate[0], m2.gate[3], m2.gate[2], d1[1] + 1000)
+    # stage-two feed: a load unit and its cascode unit right of the s1 trunk, level with row 0 and the cascode
+    feed_x = max(s1_trunk[2], m1.gate_right[2]) + 3000
+    feed_cascode = Mos(c, "p", x=feed_x, y=cascode.y, bus=1000, tap="above", **FEED_CASCODE)
+    feed = Mos(c, "p", x=feed_x, y=rows[0].y, bus=1000, tap="above", **FEED)
+    c.box("met2", feed_cascode.top_bus[0], feed_cascode.top_bus[1], feed.bottom_bus[2], feed.bottom_bus[3])
+    c.box("met2", vdd_joins[0][2], vdd_joins[0][1], feed.top_bus[2], vdd_joins[0][1] + 1000)
+    feed.tie_body()
+    riser = (feed.x + feed.width + 300, feed_cascode.body[1], feed.x + feed.width + 700, feed.body[3])
     c.box("met1", *riser)
-    c.cuts("via", riser[0] + 25, d1[1] + 100, riser[2] - 25, d1[1] + 900)
+    for body in (feed.body, feed_cascode.body):
+        c.box("met1", body[2], body[1], riser[2], body[3])
+    # gates: vbp from row 0's right end, vbpc from the cascode's right end
+    c.box("met1", rows[0].gate_right[0], rows[0].gate[1], feed.gate[2], rows[0].gate[1] + 1000)
+    c.box("met1", cascode.gate_right[0], cascode.gate[1], feed_cascode.gate[2], cascode.gate[1] + 1000)
 
-    # g1: a met2 bus from cin's bottom plate to m1's gate, cf and rb on it
-    g1 = (10 * UM, m1.gate[1] + 200, m1.gate[2], m1.gate[1] + 1200)
+    # vss: a met2 bus level with m1's source bus, from the left edge to stage two
+    vss_bus = (2 * UM, m1.source[1], 0, m1.source[1] + 2000)
+
+    # left: g1 bus from cin to m1's gate stack, with rb and cf on it; d1 line from cf, cl and rb
+    g1 = (10 * UM, m1.gate[1] + 200, m1.gate[0], m1.gate[1] + 1200)
     c.box("met2", *g1)
-    c.cuts("via", m1.gate[0] + 75, g1[1] + 100, m1.gate[2] - 75, g1[3] - 100)
-    plate_y = g1[1] + 1640
-    cin = Mim(c, x=10 * UM + 140, y=plate_y, **CIN)
+    cin = Mim(c, x=10 * UM + 140, y=g1[1] + 1640, **CIN)
     cin.bottom_contact()
-    cf = Mim(c, x=m1.x - 9 * UM, y=plate_y, **CF)
-    cf.bottom_contact()
-    rb = HighPoly(c, RB["width"], RB["length"], m1.x - 3000, g1[1] - 500)
-    head = rb.heads[0]
-    c.cuts("via", head[0] + 55, g1[1] + 85, head[2] - 55, g1[3] - 85)
-
-    # d1: a met2 line from cf, cl and rb to the cascode's bottom bus
-    d1_line = (cf.x - 7 * UM, d1[1], d1[0] + 500, d1[1] + 1000)
+    rb = HighPoly(c, RB["width"], RB["length"], m1.gate[0] - 6000, g1[1] - 500)
+    low, high = rb.heads
+    c.cuts("via", low[0] + 55, g1[1] + 85, low[2] - 55, g1[3] - 85)
+    d1_line = (cin.bottom[2] + 18 * UM, m1.drain[1], m1.drain[0] + 500, m1.drain[1] + 1000)
     c.box("met2", *d1_line)
-    island = cf.top_contact("up")
-    c.box("met2", island[0], island[3], island[2], d1_line[3])
-    head = rb.heads[1]
-    c.box("met2", head[0], head[1], head[2], d1_line[3])
-    c.cuts("via", head[0] + 55, head[1] + 85, head[2] - 55, head[3] - 85)
-    cl = Mim(c, x=cf.x - 6 * UM, y=plate_y + 3 * UM, **CL)
-    island = cl.top_contact("up")
-    c.box("met2", island[0], island[3], island[2], d1_line[3])
+    c.box("met2", high[0], high[1], high[2], d1_line[3])
+    c.cuts("via", high[0] + 55, high[1] + 85, high[2] - 55, high[3] - 85)
+    cf = Mim(c, x=d1_line[0] + 140, y=d1_line[1] + 1640, **CF)
+    cf.bottom_contact()
+    island = cf.top_contact("left")
+    c.box("met2", island[0], g1[1], island[2], island[3])
+    cl = Mim(c, x=cf.bottom[2] + 4000, y=d1_line[3] + 2000, **CL)
+    island = cl.top_contact("right")
+    c.box("met2", island[0], d1_line[1], island[2], island[3])
     lip = cl.bottom_contact()
     drop = (lip[0], vss_bus[1], lip[0] + 600, lip[3])
     c.box("met1", *drop)
     c.cuts("via", drop[0] + 55, lip[1] + 85, drop[2] - 55, lip[3] - 85)
     c.cuts("via", drop[0] + 55, vss_bus[1] + 85, drop[2] - 55, vss_bus[3] - 85)
 
-    # bias bypass: vbp and vbpc to vdd left of the load, bottom plates bridged to the vdd trunk on met3
-    bypass_x = vdd_trunk[0] - 14 * UM - (BYPASS["unit"] * 2 + 1200)
-    vbpc_cap = Mim(c, x=bypass_x, y=cascode.y - 12 * UM, **BYPASS)
-    vbp_cap = Mim(c, x=bypass_x, y=vbpc_cap.bottom[3] + 4000, **BYPASS)
-    for cap in (vbpc_cap, vbp_cap):
-        plate = cap.bottom
-        c.box("met3", plate[2], plate[1], vdd_trunk[2], plate[1] + 3000)
-    trunk_top = max(vdd_trunk[3], vbp_cap.bottom[3])
-    vdd_trunk = (vdd_trunk[0], min(vdd_trunk[1], vbpc_cap.bottom[1]), vdd_trunk[2], trunk_top)
-    c.box("met3", *vdd_trunk)
-    island = vbp_cap.top_contact("right", at=vbp_cap.top[3] - 2000)
-    c.box("met2", island[2], island[1], vbp_trunk[2], island[3])
-    c.box("met2", vbp_trunk[0], vbp_trunk[1], vbp_trunk[2], island[3])
-    stub_y = cascode.gate[1] + 300
-    island = vbpc_cap.top_contact("right", at=stub_y + 500)
-    vbpc_line = (island[2], stub_y, cascode.gate[2], stub_y + 1000)
-    c.box("met2", *vbpc_line)
-    c.cuts("via", cascode.gate[0] + 75, stub_y + 100, cascode.gate[2] - 75, stub_y + 900)
+    # stage-two bias: the diode copy of m2 under the feed cascode, its gate feed and bypass
+    top = feed_cascode.bottom_bus[1] + 1000
+    diode = Mos(c, "n", x=feed_x, y=top - 1500 - 880 - M2_DIODE["finger"], bus=1500, tap="below", **M2_DIODE)
+    diode.tie_body()
+    c.box("met1", diode.gate[0], diode.gate[1], diode.gate[2], diode.top_bus[3])
+    c.cuts("via", diode.gate[0] + 75, diode.top_bus[1] + 100, diode.gate[2] - 75, diode.top_bus[3] - 100)
+    c.box("met2", diode.bottom_bus[0], vss_bus[1], diode.bottom_bus[2], diode.bottom_bus[3])
+    rg2 = HighPoly(c, RG2["width"], RG2["length"], feed_x + 7000, diode.top_bus[1] - 9000)
+    low, high = rg2.heads
+    vb2 = (diode.gate[0], diode.top_bus[1], low[2] + 300, diode.top_bus[3])
+    c.box("met2", *vb2)
+    c.box("met2", low[0], low[1], vb2[2], vb2[3])
+    c.cuts("via", low[0] + 25, low[1] + 85, low[2] - 25, low[3] - 85)
+    cb2 = Mim(c, x=low[2] + 20000, y=vss_bus[3] + 1000, lip=1500, **CB2)
+    cb2.bottom_contact()
+    island = cb2.top_contact("left", at=(vb2[1] + vb2[3]) // 2)
+    c.box("met2", vb2[0], vb2[1], island[2], vb2[3])
 
-    # vcas bypass above m3, its bottom plate on the vss riser
+    # stage-two coupling: its top plate on d1 through a met4 strap from m1's drain bus
+    cc2 = Mim(c, x=low[2] + 8000, y=high[3] + 200 + 1640, **CC2)
+    lip = cc2.bottom_contact()
+    g2 = (high[0], lip[1], lip[2], lip[3])
+    c.box("met2", *g2)
+    c.cuts("via", high[0] + 25, lip[1] + 85, high[2] - 25, lip[3] - 85)
+    c.box("met1", high[0], high[1], high[2], lip[3])
+    landing = (m1.drain[2] - 2500, m1.drain[1], m1.drain[2], m1.drain[3])
+    c.stack("met2", "met4", *landing)
+    d1_strap = (landing[0], landing[1], cc2.top[0] + 3000, landing[3])
+    c.box("met4", *d1_strap)
+    c.box("met4", d1_strap[2] - 3000, d1_strap[1], d1_strap[2], cc2.top[1] + 3000)
+
+    # m2 and m3 right of the coupling capacitor, m2's source on the vss bus
+    x2 = cc2.bottom[2] + 5000
+    m2 = Mos(c, "n", x=x2, y=vss_bus[1] + height_below(M2, 1500), bus=1500, tap="below", **M2)
+    m2.tie_body()
+    m3 = Mos(c, "n", x=x2 + 1000, y=m2.top_edge - 1500 + height_below(M3, 1500), bus=1500, tap="above", **M3)
+    riser = (m2.gate[0], m2.gate[3], m2.gate[2], g2[3])
+    c.box("met1", *riser)
+    c.box("met2", g2[2], g2[1], riser[2], g2[3])
+    c.cuts("via", riser[0] + 75, g2[1] + 100, riser[2] - 75, g2[3] - 100)
+    vss_riser = (m3.bottom_bus[2] + 500, vss_bus[1], m3.bottom_bus[2] + 2000, m3.body[3])
+    vss_bus = (vss_bus[0], vss_bus[1], vss_riser[2], vss_bus[3])
+    c.box("met2", *vss_bus)
+    c.box("met3", *vss_riser)
+    c.stack("met1", "met3", m3.body[2], m3.body[1], vss_riser[2], m3.body[3])
+    c.stack("met2", "met3", vss_riser[0], vss_bus[1], vss_riser[2], vss_bus[3])
+
+    # vcas bypass above m3, its bottom plate merged with the vss riser
     vcas_cap = Mim(c, x=m3.x + 2 * UM, y=m3.body[3] + 4 * UM, **BYPASS)
     c.box("met3", vss_riser[0], vss_riser[1], vss_riser[2], vcas_cap.bottom[1] + 2000)
     island = vcas_cap.top_contact("left", at=vcas_cap.top[1] + 3000)
@@ -161,8 +211,8 @@ def main():
     c.cuts("via", m3.gate[0] + 75, m3.gate[3] - 900, m3.gate[2] - 75, m3.gate[3] - 100)
     c.box("met2", island[0], island[1], vcas_line[2], island[3])
 
-    # tank: m3's drain bus out to c2 and cc
-    tank = m3.drain
+    # tank: m3's top bus out to c2 and cc; mix from cc's bottom plate to the right edge
+    tank = m3.top_bus
     edge = vcas_cap.bottom[2] + 9 * UM
     c2 = Mim(c, x=edge, y=tank[1] - C2["unit"] // 2, **C2)
     cc = Mim(c, x=edge, y=c2.bottom[3] + 1300 + 1640, **CC)
@@ -174,14 +224,35 @@ def main():
     lip = cc.bottom_contact()
     mix = (lip[2], lip[1], lip[2] + 12 * UM, lip[3])
     c.box("met2", *mix)
+    right_edge = mix[2]
+
+    # vbp and vbpc bypass above cin, bottom plates bridged on met3 to the vdd trunk
+    vbp_cap = Mim(c, x=10 * UM + 140, y=cin.bottom[3] + 8 * UM, **BYPASS)
+    vbpc_cap = Mim(c, x=vbp_cap.bottom[2] + 6 * UM, y=vbp_cap.y, **BYPASS)
+    field_y = max(vbp_cap.bottom[3], rows[-1].top_edge, cc2.bottom[3], vcas_cap.bottom[3],
+                  cc.bottom[3]) + 10 * UM
+    vdd_trunk = (vdd_trunk[0], vdd_trunk[1], vdd_trunk[2], field_y + 3000)
+    c.box("met3", *vdd_trunk)
+    for cap in (vbpc_cap, vbp_cap):
+        plate = cap.bottom
+        c.box("met3", plate[2], plate[1], vdd_trunk[0], plate[1] + 3000)
+    island = vbp_cap.top_contact("right", at=vbp_cap.top[3] - 2000)
+    run = (island[2], island[1], vbp_trunk[2], island[3])
+    c.box("met2", *run)
+    vbp_trunk = (vbp_trunk[0], vbp_trunk[1], vbp_trunk[2], island[3])
+    c.box("met1", *vbp_trunk)
+    c.cuts("via", vbp_trunk[0] + 75, island[1] + 100, vbp_trunk[2] - 75, island[3] - 100)
+    island = vbpc_cap.top_contact("right", at=vbpc_cap.top[1] + 6000)
+    vbpc_y = cascode.gate[3] - 1300
+    vbpc_line = (island[0], vbpc_y, cascode.gate[2], vbpc_y + 1000)
+    c.box("met2", *vbpc_line)
+    c.box("met2", island[0], vbpc_y, island[2], island[3])
+    c.cuts("via", cascode.gate[0] + 75, vbpc_y + 100, cascode.gate[2] - 75, vbpc_y + 900)
 
     # vdd trunk on the right, c2's bottom plate bridged to it
-    right_edge = mix[2]
-    field_y = max(cin.bottom[3], vbp_cap.bottom[3], cc.bottom[3], rows[-1].top_edge) + 10 * UM
     vdd_right = (right_edge - 2000, c2.bottom[1], right_edge, field_y + 3000)
     c.box("met3", *vdd_right)
     c.box("met3", c2.bottom[2], c2.bottom[1], vdd_right[0], c2.bottom[1] + 3000)
-    c.box("met3", vdd_trunk[0], vdd_trunk[3], vdd_trunk[2], field_y + 3000)
 
     # supply decap field: damped sections, then the undamped ones
     pitch_x = 2 * DAMPED["unit"] + 1200 + 6 * UM
@@ -189,7 +260,6 @@ def main():
     kinds = ["damped"] * DAMPED["count"] + ["undamped"] * UNDAMPED["count"]
     row_y = field_y + 14 * UM
     vss_lines = []
-    plane_top = row_y
     for start in range(0, len(kinds), per_row):
         vss_line = (2 * UM, row_y - 13 * UM, right_edge, row_y - 11500)
         c.box("met2", *vss_line)
@@ -215,16 +285,16 @@ def main():
     c.box("met4", *plane)
     for trunk in (vdd_right, vdd_trunk):
         c.cuts("via3", trunk[0] + 100, field_y + 100, trunk[2] - 100, field_y + 2900)
-    vss_riser_left = (2 * UM, vss_bus[1], 4 * UM, vss_lines[-1][3])
-    c.box("met2", *vss_riser_left)
+    vss_left = (2 * UM, vss_bus[1], 4 * UM, vss_lines[-1][3])
+    c.box("met2", *vss_left)
 
     # ports
     c.pin("RFIN", "met4", cin.top[0], cin.top[1], cin.top[0] + 3000, cin.top[1] + 3000)
-    c.pin("VSS", "met2", *vss_riser_left)
+    c.pin("VSS", "met2", *vss_left)
     c.pin("VDD", "met4", plane[0], plane[1], plane[0] + 3000, plane[1] + 3000)
     c.pin("TANK", "met2", tank_line[2] - 3000, tank_line[1], tank_line[2], tank_line[3])
     c.pin("MIX", "met2", mix[2] - 3000, mix[1], mix[2], mix[3])
-    c.pin("VBP", "met2", *vbp_trunk)
+    c.pin("VBP", "met1", *vbp_trunk)
     c.pin("VBPC", "met2", vbpc_line[0], vbpc_line[1], vbpc_line[0] + 3000, vbpc_line[3])
     c.pin("VCAS", "met2", *vcas_line)
 
