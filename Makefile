@@ -4,10 +4,12 @@ SIM := signoff sim $(CONFIG)
 RUNS := doc/runs
 REVIEW := build/review
 PYTHON_EXE ?= /opt/eda/bin/python3
+CROSSINGS := ff_125_1v62_high,ff_125_1v62_low,ss_125_1v62_low,ff_m40_1v98_high,ss_m40_1v98,tt_125_1v62,tt_m40_1v98
+XSIM := signoff sim signoff/crossings.toml
 
-.PHONY: all cosim layout run test deps pytest signoff pending lint clean plots record crossings \
+.PHONY: all cosim layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
 	review review-zin review-t0 review-comparator review-cpu review-midscale \
-	review-match-mismatch review-headroom
+	review-match-mismatch review-headroom review-crossing-samples
 
 all: cosim
 
@@ -17,14 +19,20 @@ cosim:
 lint:
 	$(MAKE) -C rtl lint
 
-# lna_core drawn, extracted by signoff, and its fingers and mim units merged for simulation
+# lna_core drawn; then extracted by signoff, with its fingers and mim units merged for simulation
 layout:
 	$(PYTHON_EXE) layout/lna_core.py
+
+# the datasheet's picture of the core
+layout-plot: layout
+	$(PYTHON_EXE) layout/render.py
+
+extract: layout
 	signoff extract layout/extract.toml lna_core
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 # the macro bench at the typical corner
-run: cosim layout
+run: cosim extract
 	$(SIM) macro --corner tt_27_1v80
 
 # python packages that the measurement code and its tests import
@@ -34,7 +42,7 @@ deps:
 pytest: deps cosim
 	python3 -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim extract
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
@@ -56,14 +64,14 @@ review-%: SHELL := /bin/bash
 # one review run: $(1) is the command, $(2) its log, $(3) the lines to drop; a failed run keeps its whole log
 review_run = if $(1) > $(2) 2>&1; then grep -v $(3) $(2) || true; else status=1; cat $(2); echo "FAILED: $(1)"; fi
 
-review-zin:
+review-zin: extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
 		echo "== zin $$corner"; \
 		$(call review_run,$(SIM) zin --corner $$corner --out $(REVIEW)/zin,$(REVIEW)/zin.log,'^row '); \
 	done; exit $$status ) | tee $(RUNS)/zin.txt
 
-review-t0: cosim
+review-t0: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
 		echo "== t0 $$corner"; \
@@ -72,7 +80,7 @@ review-t0: cosim
 	$(call review_run,$(SIM) t0 --corner tt_27_1v80 --samples 20 --out $(REVIEW)/t0,$(REVIEW)/t0.log,'^row '); \
 	exit $$status ) | tee $(RUNS)/t0.txt
 
-review-comparator:
+review-comparator: extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for corner in tt_27_1v80 ss_m40_1v62 ff_m40_1v98; do \
 		echo "== comparator $$corner, 20 samples"; \
@@ -80,7 +88,7 @@ review-comparator:
 	done; exit $$status ) | tee $(RUNS)/comparator.txt
 
 # cpu time of one run of each bench at the typical corner, children included
-review-cpu: cosim
+review-cpu: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for bench in rf stability cal power twotone macro startup; do \
 		if /usr/bin/time -f "$$bench cpu_s = %U user, %S sys, %e wall" \
@@ -90,7 +98,7 @@ review-cpu: cosim
 	done; exit $$status ) | tee $(RUNS)/cpu.txt
 
 # datasheet figures at the reset code, without calibration
-review-midscale: cosim
+review-midscale: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
 		echo "== rf_midscale $$corner"; \
@@ -102,7 +110,7 @@ review-midscale: cosim
 	done; exit $$status ) | tee $(RUNS)/midscale.txt
 
 # rf figures over 20 mismatch samples at the typical corner, each with its own calibration
-review-match-mismatch: cosim
+review-match-mismatch: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; echo "== rf tt_27_1v80, 20 samples"; \
 		$(call review_run,$(SIM) rf --corner tt_27_1v80 --samples 20 --out $(REVIEW)/match_mismatch,$(REVIEW)/match_mismatch.log,'^row '); \
@@ -112,7 +120,7 @@ review-match-mismatch: cosim
 HEADROOM_CORNERS := ss_m40_1v62 ss_125_1v62
 CROSSINGS := ff_125_1v62_high ff_125_1v62_low ss_125_1v62_low ff_m40_1v98_high ss_m40_1v98 tt_125_1v62 tt_m40_1v98
 
-review-headroom:
+review-headroom: extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for corner in $(HEADROOM_CORNERS) $(CROSSINGS); do \
 		case " $(CROSSINGS) " in *" $$corner "*) config=signoff/crossings.toml;; *) config=$(CONFIG);; esac; \
@@ -139,6 +147,22 @@ record:
 		{ echo "# made by signoff run $$config, verdict $$verdict"; cat build/signoff/$$name/spec/values.csv; } > $(RUNS)/$$name.values.csv; \
 		echo "$(RUNS)/$$name.table.md, $(RUNS)/$$name.values.csv"; \
 	done
+
+# each block's shortest bench once at every crossing of the ranges, all crossings at once
+crossings: SHELL := /bin/bash
+crossings: cosim extract
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for bench in rf stability cal startup zin t0 comparator headroom; do \
+		echo "== $$bench at the crossings"; \
+		$(call review_run,$(XSIM) $$bench --corner $(CROSSINGS) --samples 0 -j 7 --out $(REVIEW)/crossings,$(REVIEW)/crossings.log,'^row '); \
+	done; exit $$status ) | tee $(RUNS)/crossings.txt
+
+# the held code and calibration error over 20 mismatch samples at every crossing
+review-crossing-samples: cosim extract
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; \
+	$(call review_run,$(XSIM) cal --corner $(CROSSINGS) --samples 20 -j 8 --out $(REVIEW)/crossing-samples,$(REVIEW)/crossing-samples.log,'^row '); \
+	exit $$status ) | tee $(RUNS)/crossing-samples.txt
 
 plots:
 	python3 doc/plots/make_plots.py

@@ -77,7 +77,7 @@ def done_cycles(enable_time, done_time):
 STOP = ENABLE + (CYCLES_ALLOWED + 2) * PERIOD
 
 
-def calibration_deck(env, title="calibration transient", extra="", save=""):
+def calibration_deck(env, title="calibration transient", extra="", save="", halt=True):
     stop = STOP
     bits = " ".join("v(b%d)" % bit for bit in range(6))
     return (
@@ -90,19 +90,33 @@ def calibration_deck(env, title="calibration transient", extra="", save=""):
         + ".control\n"
         + "set num_threads=1\n"
         + "save v(en) v(done) v(half) %s %s\n" % (bits, save)
+        # the run halts once HALF is fully high, which the logic raises with done, so the
+        # 80-cycle allowance is only simulated when the search overruns
+        + ("stop when v(half) > %g\n" % (0.95 * env["vdd"]) if halt else "")
         + "tran 1n %g\n" % stop
+        + "let t_halt = time[length(time) - 2]\n"
         + "meas tran t_en when v(en)=%g rise=1\n" % (env["vdd"] / 2)
         + "meas tran t_done when v(done)=%g rise=1\n" % (env["vdd"] / 2)
-        + "".join("meas tran level_b%d find v(b%d) at=%g\n" % (bit, bit, stop) for bit in range(6))
-        + "meas tran level_half find v(half) at=%g\n" % stop
+        + "".join("meas tran level_b%d find v(b%d) at=$&t_halt\n" % (bit, bit) for bit in range(6))
+        + "meas tran level_half find v(half) at=$&t_halt\n"
         + extra
         + ".endc\n.end\n")
 
 
-def calibrate(env, extra="", save=""):
+def calibrate(env, extra="", save="", halt=True):
     """Run the calibration with the real logic and return the held code."""
-    log = sim.run(env, "calibration", calibration_deck(env, extra=extra, save=save))
+    deck = calibration_deck(env, extra=extra, save=save, halt=halt)
+    log = sim.run(env, "calibration", deck, allow=("doAnalyses: ",) if halt else ())
+    halted_only(log)
     return parse(env, log)
+
+
+def halted_only(log):
+    """ngspice reports the halt at HALF as an analysis that did not converge; accept only that one."""
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        if line.startswith("doAnalyses:") and (index == 0 or "condition met: stop" not in lines[index - 1]):
+            raise sim.BenchError("calibration: %s" % line)
 
 
 def parse(env, log):

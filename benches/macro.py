@@ -67,6 +67,8 @@ def deck(env):
 
         + ".control\n"
         + "set num_threads=1\n"
+        # wrdata keeps six digits by default, which puts the record's end a few ps off the stop time
+        + "set numdgt=12\n"
         + "save v(done) v(rst_n) v(mix) v(rfin) %s\n" % bits
         + "tran 1n %g\n" % stop
         + "meas tran t_rst when v(rst_n)=%g rise=1\n" % (env["vdd"] / 2)

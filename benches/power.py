@@ -32,7 +32,7 @@ def body(env):
         midscale(env)
         return
     extra = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % (SETTLED, calibrate.STOP)
-    result = calibrate.calibrate(env, extra=extra, save="i(vsup)")
+    result = calibrate.calibrate(env, extra=extra, save="i(vsup)", halt=False)
     if result.done_time > SETTLED:
         raise sim.BenchError("done rose after the power window began")
     (current,) = sim.need(result.values, "supply_current")

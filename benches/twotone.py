@@ -28,6 +28,7 @@ def deck(env, code, half, pin_dbm, output):
             + "rsrc rfsrc rfin 50\n"
             + ".control\n"
             + "set num_threads=1\n"
+            + "set numdgt=12\n"
             + "save v(mix)\n"
             + "tran %g %g %g\n" % (STEP, SETTLE + RECORD, SETTLE)
             + "linearize v(mix)\n"

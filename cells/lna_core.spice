@@ -30,7 +30,7 @@ xcb2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, holds the diode's no
 * bias bypass
 xcbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 2 x 2 units of 22.5 um, 4 pf, holds the load gate to vdd at rf
 xcbpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf, as xcbp
-xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf, grounds the m3 gate at rf
+xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ 1 pf, grounds the m3 gate at rf; small, because the 10 ua vcas leg must charge it within the start-up time
 
 * supply decap, eight damped sections of 6 pf and about 50 ohm, and 15 pf undamped
 * the undamped part holds vdd near 4 ohm at 2.44 ghz, because the return current of stage 2 through vdd otherwise adds about 1.4 ms of conductance to d1.

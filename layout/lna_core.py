@@ -31,6 +31,7 @@ CB2 = dict(unit=20000, columns=1, rows=1)
 C2 = dict(unit=26500, columns=1, rows=1)
 CC = dict(unit=20000, columns=2, rows=2)
 BYPASS = dict(unit=22500, columns=2, rows=2)
+VCAS_BYPASS = dict(unit=22500, columns=1, rows=1)
 UNDAMPED = dict(unit=25000, columns=2, rows=2, count=3)
 DAMPED = dict(unit=27500, columns=2, rows=2, count=8)
 DAMPING = dict(width=5730, length=520)
@@ -203,7 +204,7 @@ def main():
     c.stack("met2", "met3", vss_riser[0], vss_bus[1], vss_riser[2], vss_bus[3])
 
     # vcas bypass above m3, its bottom plate merged with the vss riser
-    vcas_cap = Mim(c, x=m3.x + 2 * UM, y=m3.body[3] + 4 * UM, **BYPASS)
+    vcas_cap = Mim(c, x=m3.x + 2 * UM, y=m3.body[3] + 4 * UM, **VCAS_BYPASS)
     c.box("met3", vss_riser[0], vss_riser[1], vss_riser[2], vcas_cap.bottom[1] + 2000)
     island = vcas_cap.top_contact("left", at=vcas_cap.top[1] + 3000)
     vcas_line = (m3.gate[0], m3.gate[3] - 1000, m3.gate[2], island[3])

@@ -12,7 +12,7 @@ The core is sized with every layout estimate in the schematic (see amplifier-lay
 | Rgm (eight strips, w 5.73) | l 9.712, 77.9 ohm at tt | l 7.6, 62.9 ohm at tt |
 | Cin | 150 um square, 45 pF | 3 x 3 units of 30 um, 16 pF |
 | Cf, CL (MIM) | 5.5 um, 4 um | 6.5 um, 2 um |
-| Rb | w 0.69 l 1.2, about 1.1 kohm | w 1.41 l 0.3, about 350 ohm |
+| Rb | w 0.69 l 1.2, about 1.1 kohm | w 1.41 l 0.3, about 350 ohm (drawn as w 2.85 l 1.8, 348 ohm, see layout-resistor-length.md) |
 | M2 | W 175, gate on D1 | W 280 in 32 fingers, on a 7.2 pF MIM, 20 kohm gate feed |
 | Stage 2 bias | M2 mirrors M1 through D1 | one load unit into a one-finger diode of M2 |
 | C2 | 27.5 um | 26.5 um |
