@@ -51,7 +51,7 @@ def deck(env):
         + "xmix mix vdd vdd ifi ifq 0 mixer_load\n"
 
         # rf off until after calibration
-        + "vrf rfsrc 0 sin(0 %g %g %g)\n" % (TONE_AMPLITUDE, TONE, start)
+        + "vrf rfsrc 0 sin(0 %g %g %.12g)\n" % (TONE_AMPLITUDE, TONE, start)
         + "rsrc rfsrc rfin 50\n"
 
         # clock, EN with the supply, rst_n once VDD is past 1.62 V
@@ -67,13 +67,13 @@ def deck(env):
 
         + ".control\n"
         + "set num_threads=1\n"
-        # wrdata keeps six digits by default, which puts the record's end a few ps off the stop time
         + "set numdgt=12\n"
         + "save v(done) v(rst_n) v(mix) v(rfin) %s\n" % bits
-        + "tran 1n %g\n" % stop
+        # times at twelve digits: the tone fit needs the record to end exactly at the stop time
+        + "tran 1n %.12g\n" % stop
         + "meas tran t_rst when v(rst_n)=%g rise=1\n" % (env["vdd"] / 2)
         + "meas tran t_done when v(done)=%g rise=1\n" % (env["vdd"] / 2)
-        + "".join("meas tran level_b%d find v(b%d) at=%g\n" % (bit, bit, start) for bit in range(6))
+        + "".join("meas tran level_b%d find v(b%d) at=%.12g\n" % (bit, bit, start) for bit in range(6))
         + "wrdata macro.dat v(rfin) v(mix)\n"
         + ".endc\n.end\n")
 

@@ -85,3 +85,87 @@ The plan was reviewed once before design work, in three independent passes by re
      - rst_n must stay low until VDD has reached 1.62 V, and the wait starts at its release (README, interface).
      - function_slow_ramp row in CI (10 us ramp, tt)
      - Met: 29.40 dB, code 26, released at 9.02 us.
+   * - B1
+     - The schematic's wire estimates leave out the MIM bottom plates and M1's gate resistance; Cin's plate alone takes S11 to -7.31 dB.
+     - blocks s11, nf on the extracted core
+     - Every bottom plate, wire and M1's gate and source resistance were put in the schematic as marked estimates while the stages were resized (doc/notes/amplifier-layout-estimates.md), then lna_core was drawn (layout/lna_core.py) and the estimates came out of the schematic.
+     - gain, s11 and nf rows in CI on the extracted core; signoff/lna_core.toml (DRC, LVS, extraction, core_gain)
+     - Extracted core: gain 24.54 to 26.66 dB, S11 -9.55 to -10.30 dB, NF 3.11 to 5.35 dB. DRC and LVS clean. NF misses at ss_125_1v62 (B3).
+   * - B2
+     - G sat at 11 to 16 mS, under the source's 20 mS, so S11 missed at the fast, hot, low-supply crossing.
+     - blocks s11 at a crossing
+     - Wider M1 in 144 fingers of 3.5 um, smaller Cin (16 pF), Rb of 348 ohm, Cf 6.5 um (doc/notes/amplifier-sizing-with-estimates.md).
+     - s11 row in CI; crossing_s11 row of signoff/crossings.toml; ``make crossings``
+     - With the estimates, G 17.0 to 24.9 mS and B 9.1 to 12.1 mS at corners and crossings; ff_125_1v62_high at 17.0 mS and 12.1 mS is just outside the budget. S11 on the extracted core: see the crossings record.
+   * - B3
+     - NF at ss_125_1v62 has no room under the power limit once B1 is counted.
+     - risks nf
+     - Three attempts on different levers, each in doc/notes (input capacitance, AC-coupled stage 2, input current density), and the match against noise trade.
+     - nf row in CI
+     - Missed: 5.35 dB on the extracted core at ss_125_1v62, plus 0.13 dB for the gate and source resistance that the extraction lacks (schematic run). The row stands in signoff/pending with that figure.
+   * - B4
+     - The DAC cascode bias collapses and several bias and load devices leave saturation at the slow corners.
+     - risks cal rows, s11
+     - Resistor-set DAC cascode, VBPC from a divider, 11 always-on units of 3.05 uA, wider feed cascodes (doc/notes/bias-headroom.md); headroom bench.
+     - ``make review-headroom`` (doc/runs/headroom.txt)
+     - The budget of 50 mV is not met everywhere: the load's main device has about 30 mV eight codes above the held code at the hot and cold slow corners, and XMCP 30 mV at ss_125_1v62. Listed in signoff/pending.
+   * - B5
+     - The DAC range ran out at both passive crossings.
+     - risks cal_accuracy at crossings
+     - The DAC unit and always-on count above; the held code is judged at every crossing.
+     - crossing_code and crossing_cal_accuracy rows of signoff/crossings.toml; ``make review-crossing-samples``
+     - Held codes 23 to 31 at the four corners in CI. The crossings record has the rest.
+   * - B6
+     - The two-tone IIP3 depends on the tone level (slope 2.37).
+     - risks iip3
+     - The twotone bench prints the IM3 slope between its level and 6 dB below it.
+     - iip3_transistor row in CI
+     - -6.55 dBm at tt_27_1v80. The level sweep and the cause of the slope belong to the model's work and are not run yet.
+   * - B7
+     - A y12 and y21 swap, a unilateral K and NaN inputs passed the measurement tests.
+     - risks every RF row
+     - Non-reciprocal test network in both port orders, unilateral K decided by abs(S11) and abs(S22), NaN and compressed records refused (doc/notes/measure-unilateral-k.md).
+     - tests/test_measure.py
+     - 79 tests pass; each of the mutants named in the tests fails at least one of them.
+   * - B8
+     - No row could fail on the settling wait after a supply ramp, and the macro gain was a peak-to-peak ratio.
+     - risks cal_accuracy, function
+     - The macro bench prints the replica's gm Rgm error at the code held after the ramp and fits the 2.44 GHz tone.
+     - function_cal_accuracy row in CI, every corner
+     - See the CI run; the bench's record end at ff_m40_1v98 needed its stop time at twelve digits (doc/notes/measure-wrdata-digits.md).
+   * - B9
+     - T0 was a constant from one review run that CI never checked.
+     - risks cal_accuracy
+     - T0 is the midpoint of the corner crossings (0.7717), written once in benches/cal.py with its ratio to the typical crossing.
+     - t0_constant row in CI, tt
+     - 0.001%.
+   * - C1
+     - ss_125_1v62 with low res needs about 14.6 mA in M1, which the load cannot carry with headroom.
+     - blocks headroom at that crossing
+     - That crossing is listed with its figures.
+     - ``make review-headroom``; crossings rows
+     - Listed in signoff/pending.
+   * - C2
+     - An LSB of 3.8 to 6.5% at the fast corners with T0 drift of -3.4% reaches 6%.
+     - risks cal_accuracy at crossings
+     - T0 as the midpoint of the corner crossings; the narrower replica fingers cut the corner drift to 0.9% (doc/notes/calibration-t0-midpoint.md).
+     - t0 bench at the corners and crossings
+     - Drift within 0.9% at the corners; -5.6% (ff_125_1v62_high) and +5.5% (ss_125_1v62_low) at the crossings.
+   * - C3
+     - A stage 1 gain window of 3.5 to 4.5 doubles stage 2's noise share at ss_125_1v62.
+     - risks nf
+     - The window was dropped; stage 1 is sized for NF, stage 2 is AC-coupled on its own bias.
+     - nf row in CI
+     - See B3.
+   * - C4
+     - Extraction is capacitance only, so the extracted NF lacks the gate and source resistance.
+     - blocks nf (a false pass)
+     - Gate strapped at both ends of M1 and a met3 source overlay; the resistance's share is estimated by hand and by a schematic run, and stated beside the extracted NF.
+     - rf bench on the schematic with and without the estimates at ss_125_1v62 (doc/notes/layout-core-resistance.md)
+     - 0.13 dB by the schematic run (1.18 ohm of gate and 0.2 ohm of source), against 0.1 dB budgeted.
+   * - C5
+     - 20 samples at seven crossings add 140 calibration transients to CI.
+     - risks the CI time
+     - One nominal run a crossing in CI; ``make review-crossing-samples`` records the 20 samples; calibration transients halt once HALF is high (doc/notes/calibration-halt-at-half.md).
+     - CI time
+     - See the closing figures in the README.
