@@ -4,7 +4,11 @@ SIM := signoff sim $(CONFIG)
 RUNS := doc/runs
 REVIEW := build/review
 PYTHON_EXE ?= /opt/eda/bin/python3
-CROSSINGS := ff_125_1v62_high,ff_125_1v62_low,ss_125_1v62_low,ff_m40_1v98_high,ss_m40_1v98,tt_125_1v62,tt_m40_1v98
+CROSSING_NAMES := ff_125_1v62_high ff_125_1v62_low ss_125_1v62_low ff_m40_1v98_high ss_m40_1v98 tt_125_1v62 tt_m40_1v98
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSINGS := $(subst $(space),$(comma),$(CROSSING_NAMES))
 XSIM := signoff sim signoff/crossings.toml
 
 .PHONY: all cosim layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
@@ -68,7 +72,7 @@ review-zin: extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
 		echo "== zin $$corner"; \
-		$(call review_run,$(SIM) zin --corner $$corner --out $(REVIEW)/zin,$(REVIEW)/zin.log,'^row '); \
+		$(call review_run,$(SIM) zin --corner $$corner --schematic --out $(REVIEW)/zin,$(REVIEW)/zin.log,'^row '); \
 	done; exit $$status ) | tee $(RUNS)/zin.txt
 
 review-t0: cosim extract
@@ -118,14 +122,13 @@ review-match-mismatch: cosim extract
 
 # saturation margins at the held code and 8 codes either side, at the slow corners and the crossings
 HEADROOM_CORNERS := ss_m40_1v62 ss_125_1v62
-CROSSINGS := ff_125_1v62_high ff_125_1v62_low ss_125_1v62_low ff_m40_1v98_high ss_m40_1v98 tt_125_1v62 tt_m40_1v98
 
 review-headroom: extract
 	@mkdir -p $(RUNS) $(REVIEW)
-	@set -o pipefail; ( status=0; for corner in $(HEADROOM_CORNERS) $(CROSSINGS); do \
-		case " $(CROSSINGS) " in *" $$corner "*) config=signoff/crossings.toml;; *) config=$(CONFIG);; esac; \
+	@set -o pipefail; ( status=0; for corner in $(HEADROOM_CORNERS) $(CROSSING_NAMES); do \
+		case " $(CROSSING_NAMES) " in *" $$corner "*) config=signoff/crossings.toml;; *) config=$(CONFIG);; esac; \
 		echo "== headroom $$corner"; \
-		$(call review_run,signoff sim $$config headroom --corner $$corner --out $(REVIEW)/headroom,$(REVIEW)/headroom.log,'^row \|^Not a sign-off'); \
+		$(call review_run,signoff sim $$config headroom --corner $$corner --schematic --out $(REVIEW)/headroom,$(REVIEW)/headroom.log,'^row \|^Not a sign-off'); \
 		cat $(REVIEW)/headroom/spec/headroom/$$corner/command.log 2>/dev/null; \
 	done; exit $$status ) | tee $(RUNS)/headroom.txt
 
@@ -148,20 +151,27 @@ record:
 		echo "$(RUNS)/$$name.table.md, $(RUNS)/$$name.values.csv"; \
 	done
 
-# each block's shortest bench once at every crossing of the ranges, all crossings at once
+# each block's shortest bench once at every crossing of the ranges, all crossings at once; zin and
+# headroom probe devices by their schematic names, so they run on the schematic
 crossings: SHELL := /bin/bash
 crossings: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for bench in rf stability cal startup zin t0 comparator headroom; do \
-		echo "== $$bench at the crossings"; \
-		$(call review_run,$(XSIM) $$bench --corner $(CROSSINGS) --samples 0 -j 7 --out $(REVIEW)/crossings,$(REVIEW)/crossings.log,'^row '); \
+		case $$bench in zin|headroom) view=--schematic;; *) view=;; esac; \
+		echo "== $$bench at the crossings $$view"; \
+		if $(XSIM) $$bench --corner $(CROSSINGS) --samples 0 -j 7 $$view --out $(REVIEW)/crossings > $(REVIEW)/crossings.log 2>&1; \
+		then grep -v '^row ' $(REVIEW)/crossings.log || true; \
+		else status=1; cat $(REVIEW)/crossings.log; echo "FAILED: $$bench at the crossings"; fi; \
 	done; exit $$status ) | tee $(RUNS)/crossings.txt
 
 # the held code and calibration error over 20 mismatch samples at every crossing
+review-crossing-samples: SHELL := /bin/bash
 review-crossing-samples: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; \
-	$(call review_run,$(XSIM) cal --corner $(CROSSINGS) --samples 20 -j 8 --out $(REVIEW)/crossing-samples,$(REVIEW)/crossing-samples.log,'^row '); \
+		if $(XSIM) cal --corner $(CROSSINGS) --samples 20 -j 8 --out $(REVIEW)/crossing-samples > $(REVIEW)/crossing-samples.log 2>&1; \
+		then grep -v '^row ' $(REVIEW)/crossing-samples.log || true; \
+		else status=1; cat $(REVIEW)/crossing-samples.log; echo "FAILED: cal at the crossings, 20 samples"; fi; \
 	exit $$status ) | tee $(RUNS)/crossing-samples.txt
 
 plots:

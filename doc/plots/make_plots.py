@@ -46,7 +46,7 @@ def rf_plot():
     gain_axis.axhline(20, color="k", linewidth=0.8)
     gain_axis.set_ylabel("voltage gain to MIX (dB)")
     gain_axis.legend(fontsize=7)
-    figure.suptitle("schematic, calibrated code, rf bench", fontsize=9)
+    figure.suptitle("extracted lna_core, calibrated code, rf bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "rf_corners.png", dpi=90)
 
@@ -67,7 +67,7 @@ def stability_plot():
     axis.set_ylabel("Rollett K")
     axis.legend(fontsize=5)
     axis.grid(True, linewidth=0.3)
-    figure.suptitle("schematic, stability bench", fontsize=9)
+    figure.suptitle("extracted lna_core, stability bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "stability.png", dpi=90)
 

@@ -2,7 +2,7 @@
 
 bowcap is a 2.4 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wireless microcontroller. It gives at least 20 dB of voltage gain from its input pin into a passive mixer, with an input match near 50 ohm and no gate inductor, from 1.62 to 1.98 V and -40 to 125 C.
 
-The first stage is a common-source nfet_01v8 (M1) matched by capacitive shunt feedback: Cf (a MIM plus Cgd) from drain to gate and a capacitive load CL give an input resistance of (1/gm1)(1 + CL/Cf). Its load is a cascoded PMOS current source, so the input resistance stays positive at every frequency. A res_high_po from drain to gate sets the DC point. The second stage is a cascode (M2, M3) with a tank tuned to 2.44 GHz and a coupling capacitor into two mixer switches held on into their IF loads.
+The first stage is a common-source nfet_01v8 (M1) matched by capacitive shunt feedback: Cf (a MIM plus Cgd) from drain to gate and a capacitive load CL give an input resistance of (1/gm1)(1 + CL/Cf). Its load is a cascoded PMOS current source, so the input resistance stays positive at every frequency. A res_high_po from drain to gate sets the DC point. The second stage is a cascode (M2, M3), AC-coupled from D1 through a MIM, so that M2's gate and that MIM form the rest of CL. M2 is biased by one load unit into a one-finger copy of M2, which keeps its current a fixed fraction of M1's. A tank tuned to 2.44 GHz and a coupling capacitor drive two mixer switches held on into their IF loads.
 
 Because the match rests on gm1, a start-up calibration holds it. A 6-bit current-steering DAC sets the load current. A 1:8 replica Mr of M1 is fed at 2I and I, and a constant-gm comparison weighs I Rgm against VGS(2I) - VGS(I), so the replica's threshold and body effect drop out. A preamplifier and a PMOS-input StrongARM give the sign, and a successive-approximation search (rtl/bowcap_cal.sv) sets the code and holds it until EN falls.
 
@@ -12,42 +12,52 @@ Because the match rests on gm1, a start-up calibration holds it. A 6-bit current
         PMOS load (64 units)            L2, Q 10 (tank_ind, outside the core)
         VBP, VBPC from bias                 │
              │                             TANK ── C2 ── Cc ── MIX ── 2 switches ── IF loads
- RFIN ─ Cin ─┼─ G1 ── M1 ── D1 ── M2 ── M3 (VCAS)
-             └── Cf, Rb ──┘  └── CL
+ RFIN ─ Cin ─┼─ G1 ── M1 ── D1 ── Cc2 ── G2 ── M2 ── M3 (VCAS)
+             └── Cf, Rb ──┘  └── CL         └── 20 kohm ── one load unit into a copy of M2
  IREF ─ bias ─ dac(code) ─ bias mirrors ─┬─ VBP, VBPC to the load
                                           └─ gm_cal: Mr at I and 2I, Rgm, sampling MIMs, preamp ─ strongarm ─ bowcap_cal ─ code
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the CI run `signoff run signoff/bowcap.toml` over the four corners tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, unless the table names a make target. The datasheet (doc/datasheet.md) has every corner, the figures at the midscale code and the plots.
+lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction, so gain, S11 and NF below are figures of the extracted core, with the other blocks as schematics. signoff labels such rows "on the schematic" because its configuration is of kind models. The extraction is capacitance only, fingers and MIM units merged (doc/notes/layout-extraction-merge.md). Figures come from `signoff run signoff/bowcap.toml` over tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, and `signoff run signoff/crossings.toml` over seven crossings of the ranges, both in `make test` on this machine. doc/datasheet.md has every corner.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| voltage gain, RFIN to MIX, 2.44 GHz | at least 20 dB | 26.52 dB | ss_125_1v62 | rf bench, CI | met on the schematic |
-| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -9.73 dB | ff_m40_1v98 | rf bench, CI | met on the schematic |
-| NF at 2.44 GHz | at most 4.5 dB | 4.10 dB | ss_125_1v62 | rf bench, CI | met on the schematic |
-| Rollett K, 10 MHz to 20 GHz, codes 0 and 63 | above 1 | 8.08 | ss_m40_1v62 | stability bench, CI | met on the schematic |
-| \|delta\|, same sweep | below 1 | 0.859 | ss_125_1v62 | stability bench, CI | met on the schematic |
-| calibration cycles of the 16 MHz clock | at most 80 | 44 | every sample | cal bench, 80 runs, CI | met on the schematic |
-| replica gm times R against T0 | within 6% | -4.82% | ff_m40_1v98, one of 20 samples | cal bench, 80 runs, CI | met on the schematic |
-| supply power after calibration, RF off | at most 22 mW | 20.54 mW | tt_27_1v80 | power bench, CI | met on the schematic |
-| IIP3, transistor two-tone run | at least -15 dBm | -12.33 dBm | tt_27_1v80 | twotone bench, CI | met on the schematic |
+| voltage gain, RFIN to MIX, 2.44 GHz | at least 20 dB | 24.54 dB | ss_125_1v62 | rf bench, CI | met |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -9.55 dB | ss_125_1v62 | rf bench, CI | met |
+| NF at 2.44 GHz | at most 4.5 dB | 5.35 dB (5.48 dB with the gate and source resistance) | ss_125_1v62 | rf bench, CI | missed, out of reach after three attempts, pending |
+| Rollett K, 10 MHz to 20 GHz, codes 0 and 63 | above 1 | 11.35 | ss_125_1v62 | stability bench, CI | met |
+| \|delta\|, same sweep | below 1 | 0.931 | ss_125_1v62 | stability bench, CI | met |
+| calibration cycles of the 16 MHz clock | at most 80 | 44 | every sample | cal bench, 80 runs, CI | met |
+| replica gm times R against T0 | within 6% | +2.35% | ss_125_1v62, one of 20 samples | cal bench, 80 runs, CI | met |
+| supply power after calibration, RF off | at most 22 mW | 21.23 mW | tt_27_1v80 | power bench, CI | met |
+| IIP3, transistor two-tone run at -35 dBm a tone | at least -15 dBm | -6.55 dBm | tt_27_1v80 | twotone bench, CI | met |
 | IIP3 from the model, every corner | at least -15 dBm | | | model bench | not built yet, pending |
 | model gain against transistors | within 1 dB | | | model bench | not built yet, pending |
-| whole macro, typical corner | at least 20 dB | 29.40 dB | tt_27_1v80 | macro bench, CI | met on the schematic |
-| whole macro, every corner | at least 20 dB | 26.42 dB | ss_125_1v62 | macro bench, CI | met on the schematic |
-| whole macro after a 10 us supply ramp (project row) | at least 20 dB | 29.40 dB | tt_27_1v80 | macro bench, CI | met on the schematic |
-| start-up settling after the supply ramp | at most 1000 ns | 406 ns | ss_125_1v62 | startup bench, CI | met on the schematic |
-| stretch: S11 | at most -12 dB | -9.73 dB | ff_m40_1v98 | rf bench, CI | missed (stretch, gates nothing) |
-| stretch: NF | at most 3.5 dB | 4.10 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
+| whole macro, typical corner | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
+| whole macro, every corner | at least 20 dB | see the CI run | | macro bench, CI | |
+| start-up settling after the supply ramp | at most 1000 ns | 550 ns | ss_125_1v62 | startup bench, CI | met |
+| stretch: S11 | at most -12 dB | -9.55 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
+| stretch: NF | at most 3.5 dB | 5.35 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
 | logic bench, reset test, OpenROAD flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built yet, pending |
 
-The specification holds gain, S11 and NF on the extracted core. lna_core is not drawn yet, so these rows are met on the schematic only, and the layout and its configuration of kind analog stand in signoff/pending. CPU time of one run of each bench at tt is in doc/runs/cpu.txt (`make review-cpu`); a whole `signoff run` took 7 minutes on 8 cores (52 CPU minutes), most of it the 80 calibration runs of the cal row.
+Project rows beyond the specification:
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| whole macro after a 10 us supply ramp | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
+| replica error at the code held after a 1 us ramp | within 6% | see the CI run | | macro bench, CI | |
+| gain, S11, NF over 5 mismatch samples at ff_m40_1v98 and ss_125_1v62 | as the specification's rows | 24.22 dB, -9.50 dB, 5.40 dB | ss_125_1v62 | rf bench, CI | NF missed, pending |
+| T0 against the typical crossing | within 0.5% | 0.001% | tt_27_1v80 | t0 bench, CI | met |
+| core alone: gain with bench-fed bias | at least 20 dB | see the CI run | | core bench, signoff/lna_core.toml | |
+| crossings: gain, S11, NF, replica error, held code | as the specification's rows, code 4 to 59 | 21.56 dB, -8.19 dB, 5.57 dB, +5.95%, 57 | ff_125_1v62_high, ss_125_1v62_low | rf and cal benches, CI | NF missed at four crossings, pending |
+
+signoff/lna_core.toml checks the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the extraction, and a planted layout fault (tests/faults/layout_d1_strap_short.patch) that LVS catches.
 
 ## Tools
 
-The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Yosys and the SKY130 kit under PDK_ROOT, and Python with scikit-rf, SciPy and pytest, which `make test` installs with pip.
+The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, netgen, the SKY130 kit under PDK_ROOT, a Python with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by default) to draw the core, and Python with scikit-rf, SciPy and pytest, which `make test` installs with pip.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -56,7 +66,7 @@ Two commands do the whole set-up on a fresh machine:
 | `make run` | builds the logic for ngspice and runs the macro bench at tt_27_1v80 |
 | `make test` | what CI does: the tests, `signoff run` on each configuration in signoff/, and the pending list |
 
-Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale` and `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80). `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make plots` redraws the datasheet's plots from the last `signoff run` (it needs matplotlib).
+`make layout` draws lna_core into build/gds and `make extract` extracts it and merges its fingers for simulation; the benches need the latter, and `make run` and `make test` call it. Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale`, `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80), `review-headroom` (vds - vdsat of every device that must be saturated), `crossings` (each block's shortest bench at the crossings) and `review-crossing-samples` (the calibration over 20 samples at each crossing). `make layout-plot` redraws doc/plots/layout.png. `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make plots` redraws the datasheet's plots from the last `signoff run` (it needs matplotlib).
 
 ## Interface
 
@@ -78,9 +88,10 @@ Every digital input goes through a sky130_fd_sc_hd buffer or inverter inside the
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top bowcap.spice |
+| layout/ | the klayout.db script that draws lna_core, the finger merge of its extraction, and its picture |
 | rtl/ | bowcap_cal.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
 | benches/ | ngspice decks and the command benches (Python) that signoff runs |
 | measure/ | S-parameter, noise figure and IIP3 extraction on scikit-rf |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the measurement code and the cosimulation; tests/cases holds their inputs |
+| signoff/ | the configurations (bowcap, crossings, lna_core), the copy of the locked limits, and the pending list |
+| tests/ | tests of the measurement code and the cosimulation; tests/cases holds their inputs, tests/faults the planted faults |
 | doc/ | datasheet, design review, notes on each design failure, review-run records and plots |

@@ -1,8 +1,8 @@
 # bowcap datasheet
 
-bowcap is a 2.4 GHz low-noise amplifier hard macro on SKY130 with a capacitive-feedback input match, a tuned cascode second stage into passive-mixer switches, and a start-up calibration that holds the first stage's gm over supply, temperature and process. Ports and the calibration sequence are in the README.
+bowcap is a 2.4 GHz low-noise amplifier hard macro on SKY130 with a capacitive-feedback input match, an AC-coupled tuned cascode second stage into passive-mixer switches, and a start-up calibration that holds the first stage's gm over supply, temperature and process. Ports and the calibration sequence are in the README.
 
-Every figure below comes from the schematic netlist (transistors with junction areas and estimated wire loads), with the kit's models at the corner named. No extracted figure exists yet: lna_core has no layout, so the extracted columns of this datasheet are empty and the rows that the specification holds on the extracted core (gain, S11, NF) are met on the schematic only.
+lna_core, the two amplifier stages with their feedback, load and bypass capacitors, is drawn by layout/lna_core.py, checked in Magic and netgen, and every bench simulates its capacitance-only extraction with the fingers and MIM units merged (doc/notes/layout-extraction-merge.md). The bias, DAC, gm_cal, comparator and the buffers are schematics with estimated wire loads. Figures marked "extracted" come from that netlist, and figures marked "schematic" from the schematic of lna_core.
 
 ## Conditions
 
@@ -15,58 +15,98 @@ Every figure below comes from the schematic netlist (transistors with junction a
 
 The source is 50 ohm at 290 K, IREF is 10 uA, the supply reaches the macro through 1 nH and 0.5 ohm, the tank inductor is 2 nH with a Q of 10, and MIX carries two nfet_01v8 switches (W 10 um, L 0.15 um) held on into 2 kohm and 0.2 pF each. Gain is the voltage gain from RFIN to MIX, and S11 is taken with port 2 open, from the input admittance of the two-port that contains the mixer load.
 
-## After calibration
+## After calibration, extracted core
 
-From `signoff run signoff/bowcap.toml` (the CI run), schematic:
+From `signoff run signoff/bowcap.toml` in `make test` on this machine:
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|
-| voltage gain at 2.44 GHz (dB) | 29.40 | 26.52 | 27.72 | 28.38 | at least 20 |
-| worst S11, 2.40 to 2.48 GHz (dB) | -9.83 | -9.76 | -10.47 | -9.73 | at most -8 (stretch -12) |
-| NF at 2.44 GHz (dB) | 2.94 | 4.10 | 2.54 | 2.09 | at most 4.5 (stretch 3.5) |
-| held code in the rf bench | 26 | 25 | 14 | 13 | 0 to 63 |
-| Rollett K, least from 10 MHz to 20 GHz, codes 0 and 63 | 13.4 | 8.39 | 8.08 | 14.8 | above 1 |
-| \|delta\|, greatest, codes 0 and 63 | 0.859 | 0.859 | 0.858 | 0.855 | below 1 |
-| supply power, RF off (mW) | 20.54 | | | | at most 22, tt only |
-| IIP3, tones at 2.43 and 2.45 GHz, transistor two-tone run (dBm) | -12.33 | | | | at least -15 |
-| whole macro after a 1 us ramp: gain of a 2.44 GHz tone (dB) | 29.40 | 26.42 | 27.61 | 28.47 | at least 20 |
-| whole macro after a 10 us ramp (dB) | 29.40 | | | | at least 20 (project row) |
-| start-up: bias and first stage within 1% (ns after the ramp) | 348 | 406 | 320 | 256 | at most 1000 |
+| voltage gain at 2.44 GHz (dB) | 26.35 | 24.54 | 25.39 | 26.66 | at least 20 |
+| worst S11, 2.40 to 2.48 GHz (dB) | -10.30 | -9.55 | -10.14 | -9.89 | at most -8 (stretch -12) |
+| NF at 2.44 GHz (dB) | 4.07 | **5.35** | 3.53 | 3.11 | at most 4.5 (stretch 3.5) |
+| held code in the rf bench | 30 | 31 | 23 | 31 | 0 to 63 |
+| Rollett K, least from 10 MHz to 20 GHz, codes 0 and 63 | 16.4 | 11.3 | 12.2 | 17.1 | above 1 |
+| \|delta\|, greatest, codes 0 and 63 | 0.914 | 0.931 | 0.920 | 0.902 | below 1 |
+| supply power, RF off (mW) | 21.23 | | | | at most 22, tt only |
+| IIP3, tones at 2.43 and 2.45 GHz, -35 dBm a tone, transistor run (dBm) | -6.55 | | | | at least -15 |
+| IM3 slope between -41 and -35 dBm a tone | 2.50 | | | | |
+| whole macro after a 1 us ramp: gain of a 2.44 GHz tone (dB) | 26.41 | 24.45 | 25.28 | 26.80 | at least 20 |
+| whole macro after a 10 us ramp (dB) | 26.41 | | | | at least 20 (project row) |
+| replica error at the code the macro holds after the ramp (%) | -0.59 | +1.98 | -0.73 | -1.02 | within 6 (project row) |
+| start-up: bias and first stage within 1% (ns after the ramp) | 410 | 550 | 548 | 298 | at most 1000 |
 
-The IIP3 run uses -35 dBm a tone. Runs 3 and 6 dB lower gave -12.69 and -13.13 dBm, so the slope is close to, but not exactly, 3 at these levels (doc/notes/amplifier-noise-budget.md has the runs).
+The NF at ss_125_1v62 misses the specification's 4.5 dB. The extraction has no gate or source resistance, which adds about 0.13 dB more (doc/notes/layout-core-resistance.md), so 5.48 dB is the best figure. Three recorded attempts did not close it (README, signoff/pending). The macro figure at ff_m40_1v98 comes from `signoff sim signoff/bowcap.toml macro --corner ff_m40_1v98` after the fix of its stop time (doc/notes/measure-wrdata-digits.md).
 
-## At the midscale code, without calibration
+The tank peaks above 2.44 GHz at tt_27_1v80 (near 2.51 GHz) and ff_m40_1v98, and near 2.42 GHz at ss_125_1v62, as the gain curve shows. The centre moves with the MIM corner.
 
-From `make review-midscale` (doc/runs/midscale.txt), schematic. The code is held at 32 with HALF low, as after reset.
+## Under mismatch
 
-| Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 |
-|---|---|---|---|---|
-| voltage gain at 2.44 GHz (dB) | 30.20 | 27.34 | 30.90 | 31.55 |
-| worst S11, 2.40 to 2.48 GHz (dB) | -9.79 | -9.75 | -10.38 | -8.80 |
-| NF at 2.44 GHz (dB) | 2.83 | 3.92 | 2.13 | 1.79 |
-| IIP3, transistor two-tone run (dBm) | -12.83 | | | |
-| supply power, RF off (mW) | 22.56 | | | |
+From the same CI run, 5 seeded samples at each corner, every sample calibrated:
 
-Code 32 is above the code that the calibration holds at every corner (26, 25, 14 and 13 in the rf bench), so the current at midscale is higher at all four. Gain is higher and NF lower at every corner, ss_125_1v62 included (27.34 against 26.52 dB, 3.92 against 4.10 dB), and S11 at ff_m40_1v98 is 0.9 dB worse. The power at midscale is above the 22 mW that the specification allows after calibration.
+| Figure | ff_m40_1v98 | ss_125_1v62 | Limit |
+|---|---|---|---|
+| voltage gain (dB) | 25.66 to 27.37 | 24.22 to 24.67 | at least 20 |
+| worst S11 (dB) | -10.00 to -9.83 | -9.60 to -9.50 | at most -8 |
+| NF (dB) | 3.09 to 3.14 | **5.35 to 5.40** | at most 4.5 |
+
+## Crossings of the ranges, extracted core
+
+From `signoff run signoff/crossings.toml` in `make test`, one nominal run a crossing:
+
+| Crossing | Gain (dB) | S11 (dB) | NF (dB) | Replica error (%) | Held code |
+|---|---|---|---|---|---|
+| ff_125_1v62, res and cap high | 21.56 | -8.19 | **5.57** | -4.83 | 26 |
+| ff_125_1v62, res and cap low | 22.33 | -9.29 | **4.97** | -2.63 | 46 |
+| ss_125_1v62, res and cap low | 25.63 | -10.09 | **4.72** | +5.95 | 57 |
+| ff_m40_1v98, res and cap high | 26.09 | -9.27 | 3.43 | -2.40 | 16 |
+| ss_m40_1v98 | 28.35 | -11.08 | 3.31 | +1.28 | 27 |
+| tt_125_1v62 | 24.97 | -9.70 | **5.07** | +0.29 | 37 |
+| tt_m40_1v98 | 27.79 | -10.43 | 3.29 | +0.23 | 25 |
+
+The NF misses at the four hot crossings. doc/runs/crossings.txt (`make crossings`) has every block's shortest bench there, and doc/runs/crossing-samples.txt (`make review-crossing-samples`) the calibration over 20 samples at each.
 
 ## Calibration
+
+From the CI run, 20 seeded mismatch samples at each corner:
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|
 | cycles of the 16 MHz clock from EN to done | 44 | 44 | 44 | 44 | at most 80 |
-| gm(Mr) Rgm against T0, 20 samples (%) | -0.55 to +0.75 | +0.06 to +2.80 | -1.34 to +0.63 | -4.82 to -1.66 | within 6 |
-| held code over the 20 samples | 23 to 28 | 22 to 27 | 11 to 15 | 10 to 14 | 0 to 63 |
+| gm(Mr) Rgm against T0 (%) | -1.51 to +1.00 | -0.04 to +2.35 | -1.43 to +1.59 | -2.25 to +0.20 | within 6 |
+| held code over the samples | 28 to 32 | 29 to 32 | 21 to 26 | 29 to 33 | 0 to 63 |
 
-T0, the crossing of gm(Mr) Rgm at the typical corner, is 0.7856 (t0 bench, `make review-t0`). The error is gm of the replica from the simulator times Rgm from its own voltage and current, against T0, at the held code with CALEN high and STEP low, over 20 seeded mismatch samples at each corner.
+T0 is 0.7717, the midpoint of the replica's crossings at ff_m40_1v98 (0.7651) and ss_125_1v62 (0.7784) in the t0 bench (doc/notes/calibration-t0-midpoint.md). The error is gm of the replica from the simulator times Rgm from its own voltage and current, against T0, at the held code with CALEN high and STEP low.
+
+## Schematic with layout estimates
+
+Before the core was drawn, the schematic carried every MIM bottom plate, the wiring and M1's gate and source resistance as marked estimates. With those, in single runs of each bench (doc/notes/amplifier-sizing-with-estimates.md):
+
+| Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 |
+|---|---|---|---|---|
+| voltage gain (dB) | 27.54 | 26.13 | 27.02 | 27.58 |
+| worst S11 (dB) | -12.21 | -11.66 | -12.18 | -11.21 |
+| NF (dB) | 3.94 | 5.14 | 3.37 | 3.04 |
+
+The extracted core has 0.9 to 1.6 dB less gain, 1.3 to 2.1 dB worse S11 and 0.07 to 0.21 dB more NF than those estimates. Where the difference comes from was not broken down.
+
+## At the midscale code, without calibration
+
+From `make review-midscale` (doc/runs/midscale.txt), extracted core. The code is held at 32 with HALF low, as after reset. The figures are in that record; the held codes after calibration lie near 32 at three of the four corners, so midscale is close to the calibrated figures there.
+
+## Layout
+
+![lna_core as drawn by layout/lna_core.py](plots/layout.png)
+
+lna_core is 403 um by 307 um (123,600 um2 of cell area in the lna_core configuration's run). M1 is one row of 144 fingers of 3.5 um with a dummy poly at each end, its gate strapped on met1 at both ends of every finger and joined at both ends of the row through met3, and its source bus doubled on met3. The 64 load units are four rows of 64 fingers on shared buses above the cascode row. Every MIM is an array of equal units up to 30 um. The damped decap sections fill the top of the cell. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches in netgen (`signoff run signoff/lna_core.toml`).
 
 ## Curves
 
-![Input match and gain against frequency at the four corners](plots/rf_corners.png)
+![Input match and gain against frequency at the four corners, extracted core](plots/rf_corners.png)
 
-![Rollett K from 10 MHz to 20 GHz at codes 0 and 63](plots/stability.png)
+![Rollett K from 10 MHz to 20 GHz at codes 0 and 63, extracted core](plots/stability.png)
 
 Both plots are drawn by doc/plots/make_plots.py from the Touchstone files of the CI run.
 
 ## Known misses
 
-The stretch rows are missed: S11 is -9.73 dB at worst against -12 dB, and NF is 4.10 dB at ss_125_1v62 against 3.5 dB. The real-number model, and so the model's IIP3 at every corner and its agreement with the transistors, are not built yet. The signoff/pending list names every open item.
+NF misses at ss_125_1v62 (5.35 dB extracted, 5.48 dB with the resistance share) and at the four hot crossings. The stretch rows are missed: S11 is -9.55 dB at worst against -12 dB, and NF 5.35 dB against 3.5 dB. The 50 mV headroom budget is missed by the load's main device eight codes above the held code at the slow corners (doc/runs/headroom.txt). The real-number model, and with it the model's IIP3 at every corner and its agreement with the transistors, is not built yet. signoff/pending names every open item.
