@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, in three independent passes by reading and hand calculation, each looking for one kind of failure (ordinary operation, limits and mode changes, and the budgets). Its findings (R1 to R9) gave revision 2 of the plan. S1 to S3 were found during the first build. The first build was then reviewed by measurement beyond CI: the crossings of the ranges, a headroom operating point at the slow corners, the schematic with the layout's parasitics estimated, an independent cross-check of the RF figures, a level sweep of the two-tone run, and mutants of the measurement code and the logic. That review gave revision 3 of the plan. Each finding below has its failing case, the fix, and the test or run that covers it with its result. Figures come from the schematic with the real calibration logic, unless a row says otherwise. CI is the ``signoff run signoff/bowcap.toml`` that ``make test`` starts; doc/runs holds the records of the make targets named.
+The plan was reviewed once before design work, in three independent passes by reading and hand calculation, each looking for one kind of failure (ordinary operation, limits and mode changes, and the budgets). Its findings (R1 to R9) gave revision 2 of the plan. S1 to S3 were found during the first build. The first build was then reviewed by measurement beyond CI: the crossings of the ranges, a headroom operating point at the slow corners, the schematic with the layout's parasitics estimated, an independent cross-check of the RF figures, a level sweep of the two-tone run, and mutants of the measurement code and the logic. That review gave revision 3 of the plan. Each finding below has its failing case, the fix, and the test or run that covers it with its result. Figures of R1 to R9 and S1 to S3 come from the first build's schematic with the real calibration logic, unless a row says otherwise; B1 to B9 and C1 to C5 give the present design, with lna_core extracted. CI is the ``signoff run signoff/bowcap.toml`` that ``make test`` starts; doc/runs holds the records of the make targets named.
 
 .. list-table::
    :header-rows: 1
@@ -70,9 +70,9 @@ The plan was reviewed once before design work, in three independent passes by re
    * - S1
      - gain, S11 and NF are judged on the schematic core, never on the extracted one.
      - risks gain, s11, nf
-     - A configuration of kind analog for lna_core with these rows on its extracted netlist.
-     - not built yet: lna_core has no layout
-     - Listed in signoff/pending (layout, core_analog_configuration).
+     - lna_core is drawn; every bench of signoff/bowcap.toml and signoff/crossings.toml simulates its extraction, and signoff/lna_core.toml (kind analog) holds DRC, LVS, the extraction and the core's own gain row.
+     - gain, s11 and nf rows in CI; signoff/lna_core.toml in CI
+     - See B1. The core's gain with bench-fed bias is 23.96 to 26.54 dB at tt_27_1v80, ss_125_1v62 and ff_m40_1v98.
    * - S2
      - S11 read from the file sees an extra 50 ohm on MIX and hides feedback through S12.
      - risks s11
@@ -108,7 +108,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks cal rows, s11
      - Resistor-set DAC cascode, VBPC from a divider, 11 always-on units of 3.05 uA, wider feed cascodes (doc/notes/bias-headroom.md); headroom bench.
      - ``make review-headroom`` (doc/runs/headroom.txt)
-     - The budget of 50 mV is not met everywhere: the load's main device has about 30 mV eight codes above the held code at the hot and cold slow corners, and XMCP 30 mV at ss_125_1v62. Listed in signoff/pending.
+     - The budget of 50 mV is not met everywhere (schematic, since the bench probes devices by their schematic names): XMCP keeps 30 mV at ss_125_1v62, and eight codes above the held code the load's main device keeps 23 mV (ss_125_1v62), 17 mV (ss_m40_1v62) and 43 mV (tt_125_1v62), and a gm_cal feed cascode 31 mV (ff_125_1v62_low). At the held code every other case keeps 36 mV or more, and ss_125_1v62_low is -97 mV (C1). Listed in signoff/pending.
    * - B5
      - The DAC range ran out at both passive crossings.
      - risks cal_accuracy at crossings

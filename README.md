@@ -36,7 +36,7 @@ lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction,
 | IIP3 from the model, every corner | at least -15 dBm | | | model bench | not built yet, pending |
 | model gain against transistors | within 1 dB | | | model bench | not built yet, pending |
 | whole macro, typical corner | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
-| whole macro, every corner | at least 20 dB | see the CI run | | macro bench, CI | |
+| whole macro, every corner | at least 20 dB | 24.45 dB | ss_125_1v62 | macro bench, CI | met |
 | start-up settling after the supply ramp | at most 1000 ns | 550 ns | ss_125_1v62 | startup bench, CI | met |
 | stretch: S11 | at most -12 dB | -9.55 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
 | stretch: NF | at most 3.5 dB | 5.35 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
@@ -47,10 +47,10 @@ Project rows beyond the specification:
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | whole macro after a 10 us supply ramp | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
-| replica error at the code held after a 1 us ramp | within 6% | see the CI run | | macro bench, CI | |
+| replica error at the code held after a 1 us ramp | within 6% | +1.98% | ss_125_1v62 | macro bench, CI | met |
 | gain, S11, NF over 5 mismatch samples at ff_m40_1v98 and ss_125_1v62 | as the specification's rows | 24.22 dB, -9.50 dB, 5.40 dB | ss_125_1v62 | rf bench, CI | NF missed, pending |
 | T0 against the typical crossing | within 0.5% | 0.001% | tt_27_1v80 | t0 bench, CI | met |
-| core alone: gain with bench-fed bias | at least 20 dB | see the CI run | | core bench, signoff/lna_core.toml | |
+| core alone: gain with bench-fed bias | at least 20 dB | 23.96 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
 | crossings: gain, S11, NF, replica error, held code | as the specification's rows, code 4 to 59 | 21.56 dB, -8.19 dB, 5.57 dB, +5.95%, 57 | ff_125_1v62_high, ss_125_1v62_low | rf and cal benches, CI | NF missed at four crossings, pending |
 
 signoff/lna_core.toml checks the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the extraction, and a planted layout fault (tests/faults/layout_d1_strap_short.patch) that LVS catches.

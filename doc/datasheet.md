@@ -49,6 +49,8 @@ From the same CI run, 5 seeded samples at each corner, every sample calibrated:
 | worst S11 (dB) | -10.00 to -9.83 | -9.60 to -9.50 | at most -8 |
 | NF (dB) | 3.09 to 3.14 | **5.35 to 5.40** | at most 4.5 |
 
+At tt_27_1v80 over 20 samples (`make review-match-mismatch`, doc/runs/match-mismatch.txt): gain 25.75 to 27.13 dB, S11 -10.47 to -10.19 dB, NF 4.02 to 4.12 dB, held code 28 to 32.
+
 ## Crossings of the ranges, extracted core
 
 From `signoff run signoff/crossings.toml` in `make test`, one nominal run a crossing:
@@ -91,7 +93,18 @@ The extracted core has 0.9 to 1.6 dB less gain, 1.3 to 2.1 dB worse S11 and 0.07
 
 ## At the midscale code, without calibration
 
-From `make review-midscale` (doc/runs/midscale.txt), extracted core. The code is held at 32 with HALF low, as after reset. The figures are in that record; the held codes after calibration lie near 32 at three of the four corners, so midscale is close to the calibrated figures there.
+From `make review-midscale` (doc/runs/midscale.txt), extracted core. The code is held at 32 with HALF low, as after reset.
+
+| Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 |
+|---|---|---|---|---|
+| voltage gain at 2.44 GHz (dB) | 26.67 | 24.63 | 27.54 | 26.73 |
+| worst S11, 2.40 to 2.48 GHz (dB) | -10.28 | -9.56 | -10.11 | -9.87 |
+| NF at 2.44 GHz (dB) | 4.02 | 5.33 | 3.18 | 3.10 |
+| IIP3, transistor two-tone run at -35 dBm a tone (dBm) | -6.84 | | | |
+| IM3 slope between -41 and -35 dBm a tone | 2.52 | | | |
+| supply power, RF off (mW) | 21.88 | | | |
+
+The calibration holds codes 30, 31, 23 and 31 at these corners, so midscale differs most at ss_m40_1v62, where the higher current gives 2.2 dB more gain and 0.35 dB less NF than after calibration.
 
 ## Layout
 
