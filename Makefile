@@ -79,9 +79,9 @@ review-t0: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; for corner in $(CORNERS); do \
 		echo "== t0 $$corner"; \
-		$(call review_run,$(SIM) t0 --corner $$corner --out $(REVIEW)/t0,$(REVIEW)/t0.log,'^row '); \
+		$(call review_run,$(SIM) t0_corners --corner $$corner --out $(REVIEW)/t0,$(REVIEW)/t0.log,'^row '); \
 	done; echo "== t0 tt_27_1v80, 20 samples"; \
-	$(call review_run,$(SIM) t0 --corner tt_27_1v80 --samples 20 --out $(REVIEW)/t0,$(REVIEW)/t0.log,'^row '); \
+	$(call review_run,$(SIM) t0_corners --corner tt_27_1v80 --samples 20 --out $(REVIEW)/t0,$(REVIEW)/t0.log,'^row '); \
 	exit $$status ) | tee $(RUNS)/t0.txt
 
 review-comparator: extract

@@ -7,7 +7,6 @@ T0 = 0.7717
 
 # T0 over the typical crossing (0.7712), which the t0 bench measures and holds T0 against
 T0_OVER_TYPICAL = 1.0006
-TYPICAL = "tt_27_1v80"
 
 STRIPS = 8
 

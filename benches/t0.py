@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from benches import sim
-from benches.cal import T0, T0_OVER_TYPICAL, TYPICAL
+from benches.cal import T0, T0_OVER_TYPICAL
 
 DAC_UNIT = 3.05e-6
 IDAC_LOW = 50e-6
@@ -133,15 +133,13 @@ def body(env):
     drift = 100 * (nominal["t0"] / T0 - 1)
     share = 100 * (sample["t0"] / nominal["t0"] - 1)
 
+    # T0 against what its definition gives from this corner's crossing; the row reads it at tt only
+    constant_error = 100 * (T0 / (T0_OVER_TYPICAL * nominal["t0"]) - 1)
+
     sim.report(t0=sample["t0"], t0_nominal=nominal["t0"], idac_ua=sample["idac_ua"],
                feed_ua=sample["feed_ua"], gm_ms=sample["gm_ms"], rgm_ohm=sample["rgm_ohm"],
                quantization_pct=quantization, drift_pct=drift, mismatch_pct=share,
-               error_pct=quantization + abs(drift) + abs(share))
-
-    # T0 against what its definition gives from the typical crossing; it means nothing at
-    # another corner, so it is printed only there
-    if env["corner"] == TYPICAL:
-        sim.report(constant_error_pct=100 * (T0 / (T0_OVER_TYPICAL * nominal["t0"]) - 1))
+               error_pct=quantization + abs(drift) + abs(share), constant_error_pct=constant_error)
 
 
 if __name__ == "__main__":
