@@ -96,7 +96,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - blocks s11 at a crossing
      - Wider M1 in 144 fingers of 3.5 um, smaller Cin (16 pF), Rb of 348 ohm, Cf 6.5 um (doc/notes/amplifier-sizing-with-estimates.md).
      - s11 row in CI; crossing_s11 row of signoff/crossings.toml; ``make crossings``
-     - With the estimates, G 17.0 to 24.9 mS and B 9.1 to 12.1 mS at corners and crossings; ff_125_1v62_high at 17.0 mS and 12.1 mS is just outside the budget. S11 on the extracted core: see the crossings record.
+     - With the estimates, G 17.0 to 24.9 mS and B 9.1 to 12.1 mS at corners and crossings; ff_125_1v62_high at 17.0 mS and 12.1 mS is just outside the budget. Extracted core: S11 -9.55 to -10.30 dB at the corners (budget -9.5 met) and -8.19 to -11.08 dB at the crossings (budget -8.5 missed at ff_125_1v62_high, the limit of -8 met everywhere).
    * - B3
      - NF at ss_125_1v62 has no room under the power limit once B1 is counted.
      - risks nf
@@ -114,7 +114,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks cal_accuracy at crossings
      - The DAC unit and always-on count above; the held code is judged at every crossing.
      - crossing_code and crossing_cal_accuracy rows of signoff/crossings.toml; ``make review-crossing-samples``
-     - Held codes 23 to 31 at the four corners in CI. The crossings record has the rest.
+     - Held codes 21 to 33 over the 80 samples of the corners in CI, and 16 to 57 at the crossings (one run each); replica error -4.83 to +5.95% at the crossings. The 20-sample range check is in doc/runs/crossing-samples.txt.
    * - B6
      - The two-tone IIP3 depends on the tone level (slope 2.37).
      - risks iip3
