@@ -114,7 +114,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks cal_accuracy at crossings
      - The DAC unit and always-on count above; the held code is judged at every crossing.
      - crossing_code and crossing_cal_accuracy rows of signoff/crossings.toml; ``make review-crossing-samples``
-     - Held codes 21 to 33 over the 80 samples of the corners in CI, and 16 to 57 at the crossings (one run each); replica error -4.83 to +5.95% at the crossings. The 20-sample range check is in doc/runs/crossing-samples.txt.
+     - Held codes 21 to 33 over the 80 samples of the corners in CI, and 16 to 57 at the crossings (one run each); replica error -4.83 to +5.95% at the crossings. Over 20 samples a crossing (doc/runs/crossing-samples.txt) the codes stay within 14 to 59, but the error reaches -7.13% at ff_125_1v62_high and +7.12% at ss_125_1v62_low, listed in signoff/pending.
    * - B6
      - The two-tone IIP3 depends on the tone level (slope 2.37).
      - risks iip3

@@ -65,7 +65,7 @@ From `signoff run signoff/crossings.toml` in `make test`, one nominal run a cros
 | tt_125_1v62 | 24.97 | -9.70 | **5.07** | +0.29 | 37 |
 | tt_m40_1v98 | 27.79 | -10.43 | 3.29 | +0.23 | 25 |
 
-The NF misses at the four hot crossings. doc/runs/crossings.txt (`make crossings`) has every block's shortest bench there, and doc/runs/crossing-samples.txt (`make review-crossing-samples`) the calibration over 20 samples at each.
+The NF misses at the four hot crossings. doc/runs/crossings.txt (`make crossings`) has every block's shortest bench there. Over 20 mismatch samples at each crossing (`make review-crossing-samples`, doc/runs/crossing-samples.txt) the held codes stay within 14 to 59, and the replica error spans -7.13 to -4.64% at ff_125_1v62 with res and cap high and +3.98 to +7.12% at ss_125_1v62 with them low, outside the 6% that the corners hold. Both come from the drift of the constant-gm crossing there (-5.6% and +5.5%).
 
 ## Calibration
 
