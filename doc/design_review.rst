@@ -66,7 +66,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - minor
      - Faults will aim at rf and stability; CPU time measured per bench.
      - ``make review-cpu``; the CI log
-     - CPU seconds of one run at tt: rf 33, stability 3, cal 31, power 31, twotone 66, macro 84 (its 1 us and 10 us ramps), startup 6. A whole signoff run: 52 CPU minutes, 7 minutes on 8 cores, about 41 CPU minutes of it the cal row. No fault is planted yet.
+     - CPU seconds of one run at tt: rf 33, stability 3, cal 31, power 31, twotone 66, macro 84 (its 1 us and 10 us ramps), startup 6. A whole signoff run: 52 CPU minutes, 7 minutes on 8 cores, about 41 CPU minutes of it the cal row (first build). With the extracted core, the crossings and the core's configuration, a whole ``bash .ci/run`` took 111 CPU minutes and 16 minutes on 8 cores; the one planted fault so far is the layout's, aimed at LVS.
    * - S1
      - gain, S11 and NF are judged on the schematic core, never on the extracted one.
      - risks gain, s11, nf
@@ -168,4 +168,4 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks the CI time
      - One nominal run a crossing in CI; ``make review-crossing-samples`` records the 20 samples; calibration transients halt once HALF is high (doc/notes/calibration-halt-at-half.md).
      - CI time
-     - See the closing figures in the README.
+     - A whole ``bash .ci/run`` on a clean clone: 16 minutes on 8 cores, 111 CPU minutes (README).

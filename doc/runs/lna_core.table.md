@@ -1,0 +1,5 @@
+Made by `signoff run signoff/lna_core.toml` in `bash .ci/run` on a clean clone (commit f2d15bd), verdict PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| voltage gain of the extracted core, RFIN to MIX at 2.44 GHz, bias pins fed from bench replicas at the typical unit current | at least 20 | 24.673 | dB | ss_125_1v62 | 24.673 | 26.957 | met |
