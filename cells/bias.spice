@@ -28,7 +28,7 @@ XMCR NCG NCG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=
 XMCN NCG IREF VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=13.16 ps=19.74 $ 1:1 with XMR
 XMCP VCAS NCG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22 $ 10 uA in weak inversion, because its vsd is only 0.14 V at ss_125_1v62
 XMCD VCAS VCAS NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ M3 density at 10 uA
-XRCAS NR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ about 40 kohm, the vds that M2 needs to mirror M1
+XRCAS NR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ about 40 kohm, sets S2 and so the vds of M2
 
 * comparator reference: 10 uA into 20 kohm
 XMAZ VAZ NCG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22 $ 10 uA from the pmos mirror
