@@ -168,4 +168,4 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks the CI time
      - One nominal run a crossing in CI; ``make review-crossing-samples`` records the 20 samples; calibration transients halt once HALF is high (doc/notes/calibration-halt-at-half.md).
      - CI time
-     - A whole ``bash .ci/run`` on a clean clone: 16 minutes on 8 cores, 111 CPU minutes (README).
+     - Two whole runs of ``bash .ci/run`` on clean clones: 16 minutes and 111 CPU minutes, then 21 minutes and 147 CPU minutes for the same design. The crossings' rf rows were then kept to ff_125_1v62; the CI time stays listed in signoff/pending until its margin is measured.

@@ -53,7 +53,7 @@ At tt_27_1v80 over 20 samples (`make review-match-mismatch`, doc/runs/match-mism
 
 ## Crossings of the ranges, extracted core
 
-From `signoff run signoff/crossings.toml` in `make test`, one nominal run a crossing:
+One nominal run a crossing. The replica error and held code come from `signoff run signoff/crossings.toml` in `make test`, and so do gain, S11 and NF at the two ff_125_1v62 crossings; those three at the other crossings come from `make crossings` (doc/runs/crossings.txt), which gave the same figures at ff_125_1v62:
 
 | Crossing | Gain (dB) | S11 (dB) | NF (dB) | Replica error (%) | Held code |
 |---|---|---|---|---|---|
