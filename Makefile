@@ -11,7 +11,7 @@ space := $(empty) $(empty)
 CROSSINGS := $(subst $(space),$(comma),$(CROSSING_NAMES))
 XSIM := signoff sim signoff/crossings.toml
 
-.PHONY: all cosim layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
+.PHONY: all cosim flow layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
 	review review-zin review-t0 review-comparator review-cpu review-midscale \
 	review-match-mismatch review-headroom review-crossing-samples
 
@@ -22,6 +22,10 @@ cosim:
 
 lint:
 	$(MAKE) -C rtl lint
+
+# the stock OpenROAD flow on the calibration logic, slow and fast corners (doc/notes/logic-flow.md)
+flow:
+	python3 flow/run
 
 # lna_core drawn; then extracted by signoff, with its fingers and mim units merged for simulation
 layout:
