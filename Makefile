@@ -11,7 +11,7 @@ space := $(empty) $(empty)
 CROSSINGS := $(subst $(space),$(comma),$(CROSSING_NAMES))
 XSIM := signoff sim signoff/crossings.toml
 
-.PHONY: all cosim flow layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
+.PHONY: all cosim curves flow logic-bench logic-reset model-params review-cal-samples review-iip3-levels layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
 	review review-zin review-t0 review-comparator review-cpu review-midscale \
 	review-match-mismatch review-headroom review-crossing-samples
 
@@ -26,6 +26,21 @@ lint:
 # the stock OpenROAD flow on the calibration logic, slow and fast corners (doc/notes/logic-flow.md)
 flow:
 	python3 flow/run
+
+# the self-checking logic bench around the model, and the Icarus reset test (doc/notes/logic-bench.md)
+logic-bench:
+	python3 tests/logic/run.py logic
+
+logic-reset:
+	python3 tests/logic/run.py reset
+
+# the model bench at the four corners; its parameter files are kept in model/params for the logic bench
+model-params: cosim extract
+	@mkdir -p model/params
+	@for corner in $(CORNERS); do \
+		$(SIM) model --corner $$corner --out build/model/$$corner || exit 1; \
+		cp build/model/$$corner/spec/model/$$corner/model.params model/params/$$corner.params || exit 1; \
+	done
 
 # lna_core drawn; then extracted by signoff, with its fingers and mim units merged for simulation
 layout:
@@ -65,7 +80,7 @@ test: deps pytest signoff pending
 
 # review runs, too long for CI; each writes its figures, failures too, under doc/runs, and
 # fails when a run fails
-review: review-zin review-t0 review-comparator review-cpu review-midscale review-match-mismatch review-headroom
+review: review-zin review-t0 review-comparator review-cpu review-midscale review-match-mismatch review-headroom review-iip3-levels
 
 review-%: SHELL := /bin/bash
 
@@ -178,8 +193,34 @@ review-crossing-samples: cosim extract
 		else status=1; cat $(REVIEW)/crossing-samples.log; echo "FAILED: cal at the crossings, 20 samples"; fi; \
 	exit $$status ) | tee $(RUNS)/crossing-samples.txt
 
+# the datasheet's curves at the four corners: s-parameters and NF against frequency at the held code
+curves: cosim extract
+	@for corner in $(CORNERS); do \
+		$(SIM) rf_curves --corner $$corner --out $(REVIEW)/curves_$$corner || exit 1; \
+	done
+
+# held code and replica error over 5 mismatch samples at the four corners, for the datasheet
+review-cal-samples: SHELL := /bin/bash
+review-cal-samples: cosim extract
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; \
+		if $(SIM) cal --corner $(subst $(space),$(comma),$(CORNERS)) --samples 5 -j 8 --out $(REVIEW)/cal-samples > $(REVIEW)/cal-samples.log 2>&1; \
+		then grep -v '^row ' $(REVIEW)/cal-samples.log || true; \
+		else status=1; cat $(REVIEW)/cal-samples.log; echo "FAILED: cal at the corners, 5 samples"; fi; \
+	exit $$status ) | tee $(RUNS)/cal-samples.txt
+
+# datasheet plots from make curves, doc/runs/model.txt and doc/runs/cal-samples.txt
 plots:
 	python3 doc/plots/make_plots.py
 
 clean:
 	rm -rf build
+
+# iip3 and im3 slope from -55 to -25 dbm a tone after one calibration, at the typical corner
+review-iip3-levels: cosim extract
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; for corner in tt_27_1v80; do \
+		echo "== twotone_levels $$corner"; \
+		$(call review_run,$(SIM) twotone_levels --corner $$corner --out $(REVIEW)/iip3_levels,$(REVIEW)/iip3_levels.log,'^row \|^Not a sign-off'); \
+		cat $(REVIEW)/iip3_levels/spec/twotone_levels/$$corner/command.log 2>/dev/null; \
+	done; exit $$status ) | tee $(RUNS)/iip3-levels.txt

@@ -82,6 +82,9 @@ def calibration_deck(env, title="calibration transient", extra="", save="", halt
     bits = " ".join("v(b%d)" % bit for bit in range(6))
     return (
         sim.preamble(env, title)
+        # the configuration's 1e-4 gave the same codes in 1.6 times the cpu time
+        # (doc/notes/calibration-transient-tolerance.md)
+        + ".options reltol=1e-3\n"
         + top_instance()
         + surroundings()
         + "vrf rfsrc 0 0\n"

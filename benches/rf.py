@@ -1,5 +1,7 @@
 """Gain, input match and noise figure at the calibrated code."""
 
+import sys
+
 from benches import calibrate, sim
 from measure import MeasureError, noise, twoport
 
@@ -40,8 +42,27 @@ def noise_deck(env, code, half):
             + ".endc\n.end\n")
 
 
+def noise_curve_deck(env, code, half):
+    return (held_circuit(env, "rf noise against frequency at the held code", code, half)
+            + ".options sparse\n"
+            + "vnoise rfsrc 0 dc 0 ac 1\n"
+            + "rsrc rfsrc rfin 50 dtemp=%g\n" % (16.85 - env["temp"])
+            + ".control\n"
+            + "set num_threads=1\n"
+            + "set sqrnoise\n"
+            + "set wr_singlescale\n"
+            + "set numdgt=8\n"
+            + "noise v(mix) vnoise lin 31 2.3e9 2.6e9 1\n"
+            + "setplot noise1\n"
+            + "let figure = 10 * log10(onoise_spectrum / onoise_rsrc)\n"
+            + "wrdata rf_nf.dat figure\n"
+            + ".endc\n.end\n")
+
+
 def body(env):
     code, half = calibrate.setting(env)
+    if "--curves" in sys.argv[1:]:
+        sim.run(env, "noise_curve", noise_curve_deck(env, code, half))
 
     sim.run(env, "sparameters", sparameter_deck(env, code, half))
     log = sim.run(env, "noise", noise_deck(env, code, half))

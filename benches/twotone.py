@@ -50,10 +50,38 @@ def run_level(env, code, half, pin_dbm):
     return pin_dbm, record[keep, 0], record[keep, 1]
 
 
+def sweep(env, code, half, levels):
+    """IIP3 and IM3 slope at several tone levels after one calibration."""
+    pairs = {level: (level, level - SLOPE_STEP_DB) for level in levels}
+    runs = {level: run_level(env, code, half, level)
+            for level in sorted({level for pair in pairs.values() for level in pair})}
+
+    # a level that the measurement refuses is listed with the reason and gives no figure
+    figures = {}
+    print("%8s %10s %9s %9s %9s" % ("tone dBm", "mix mV", "im3 dBc", "iip3 dBm", "im3 slope"))
+    for level, (high, low) in pairs.items():
+        try:
+            fundamental, third = intermod.products(*runs[high][1:], FIRST, SECOND)
+            iip3 = intermod.iip3_dbm(*runs[high][1:], FIRST, SECOND, high)
+            slope = intermod.im3_slope([runs[high], runs[low]], FIRST, SECOND)
+        except MeasureError as error:
+            print("%8g  %s" % (level, error))
+            continue
+        im3 = max(20 * math.log10(t / f) for f, t in zip(fundamental, third))
+        print("%8g %10.2f %9.1f %9.2f %9.2f" % (level, 1e3 * max(fundamental), im3, iip3, slope))
+        tag = ("%g" % level).replace("-", "m").replace(".", "p")
+        figures["iip3_dbm_at_" + tag] = iip3
+        figures["im3_slope_at_" + tag] = slope
+    sim.report(code=code, **figures)
+
+
 def body(env):
     levels = [float(word) for word in sys.argv[1:] if not word.startswith("--")]
     pin_dbm = levels[0] if levels else PIN_DBM
     code, half = calibrate.setting(env)
+    if "--levels" in sys.argv[1:]:
+        sweep(env, code, half, levels or [PIN_DBM])
+        return
 
     runs = [run_level(env, code, half, level) for level in (pin_dbm, pin_dbm - SLOPE_STEP_DB)]
     try:
