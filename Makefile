@@ -11,7 +11,7 @@ space := $(empty) $(empty)
 CROSSINGS := $(subst $(space),$(comma),$(CROSSING_NAMES))
 XSIM := signoff sim signoff/crossings.toml
 
-.PHONY: all cosim curves flow logic-bench logic-reset model-params review-cal-samples review-iip3-levels layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
+.PHONY: all cosim curves flow logic-bench logic-reset model-params review-cal-samples review-iip3-levels review-schematic layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
 	review review-zin review-t0 review-comparator review-cpu review-midscale \
 	review-match-mismatch review-headroom review-crossing-samples
 
@@ -207,7 +207,22 @@ review-cal-samples: cosim extract
 		if $(SIM) cal --corner $(subst $(space),$(comma),$(CORNERS)) --samples 5 -j 8 --out $(REVIEW)/cal-samples > $(REVIEW)/cal-samples.log 2>&1; \
 		then grep -v '^row ' $(REVIEW)/cal-samples.log || true; \
 		else status=1; cat $(REVIEW)/cal-samples.log; echo "FAILED: cal at the corners, 5 samples"; fi; \
+		for corner in $(CORNERS); do for sample in 1 2 3 4 5; do \
+			log=$(REVIEW)/cal-samples/spec/cal/$${corner}_sample_$$sample/command.log; \
+			if [ -f $$log ]; then echo "cal $$corner sample $$sample: $$(paste -sd, $$log | sed 's/ = /=/g; s/,/, /g')"; \
+			else status=1; echo "FAILED: no $$log"; fi; \
+		done; done; \
 	exit $$status ) | tee $(RUNS)/cal-samples.txt
+
+# the rf, stability, cal and model benches with the schematic of lna_core in place of its extraction
+review-schematic: SHELL := /bin/bash
+review-schematic: cosim
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; ( status=0; \
+		if $(SIM) rf rf_midscale stability cal model --schematic --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 --out $(REVIEW)/schematic > $(REVIEW)/schematic.log 2>&1; \
+		then cat $(REVIEW)/schematic.log; \
+		else status=1; cat $(REVIEW)/schematic.log; echo "FAILED: the schematic runs"; fi; \
+	exit $$status ) | tee $(RUNS)/schematic.txt
 
 # datasheet plots from make curves, doc/runs/model.txt and doc/runs/cal-samples.txt
 plots:

@@ -32,15 +32,18 @@ lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction,
 | calibration cycles of the 16 MHz clock | at most 80 | 44 | every sample | cal bench, 80 runs, CI | met |
 | replica gm times R against T0 | within 6% | +2.35% | ss_125_1v62, one of 20 samples | cal bench, 80 runs, CI | met |
 | supply power after calibration, RF off | at most 22 mW | 21.23 mW | tt_27_1v80 | power bench, CI | met |
-| IIP3, transistor two-tone run at -35 dBm a tone | at least -15 dBm | -6.55 dBm | tt_27_1v80 | twotone bench, CI | met |
-| IIP3 from the model, every corner | at least -15 dBm | | | model bench | not built yet, pending |
-| model gain against transistors | within 1 dB | | | model bench | not built yet, pending |
+| IIP3, transistor two-tone run at -35 dBm a tone (IM3 slope 2.50) | at least -15 dBm | -6.55 dBm | tt_27_1v80 | twotone bench, CI | met |
+| IIP3 from the model at the held code, every corner | at least -15 dBm | -10.35 dBm | ss_125_1v62 | model bench, CI | met |
+| model gain less transistor gain, worst code | within 1 dB | -0.27 dB | ss_125_1v62 | model bench, CI | met |
 | whole macro, typical corner | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
 | whole macro, every corner | at least 20 dB | 24.45 dB | ss_125_1v62 | macro bench, CI | met |
 | start-up settling after the supply ramp | at most 1000 ns | 550 ns | ss_125_1v62 | startup bench, CI | met |
 | stretch: S11 | at most -12 dB | -9.55 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
 | stretch: NF | at most 3.5 dB | 5.35 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
-| logic bench, reset test, OpenROAD flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built yet, pending |
+| logic bench around the model | 0 failures | 0 of 596 cases | four parameter files | logic bench, CI | met |
+| outputs unknown after reset | 0 | 0 | Icarus | reset bench, CI | met |
+| routing and DRC violations of the logic | 0 | 0 | stock OpenROAD flow | flow bench, CI | met |
+| worst slack of the logic, 5% derate | at least 0 ns | 0.138 ns (hold), 0.296 ns (hold) | ss_100C_1v60, ff_n40C_1v95 | flow bench, CI | met |
 
 Project rows beyond the specification:
 
@@ -53,11 +56,11 @@ Project rows beyond the specification:
 | core alone: gain with bench-fed bias | at least 20 dB | 23.96 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
 | crossings: gain, S11, NF, replica error, held code | as the specification's rows, code 4 to 59 | 21.56 dB, -8.19 dB, 5.57 dB, +5.95%, 57 | ff_125_1v62_high, ss_125_1v62_low | rf and cal benches, CI | NF missed at four crossings, pending |
 
-signoff/lna_core.toml checks the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the extraction, and a planted layout fault (tests/faults/layout_d1_strap_short.patch) that LVS catches.
+signoff/lna_core.toml checks the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the extraction, and a planted layout fault (tests/faults/layout_d1_strap_short.patch) that LVS catches. signoff/bowcap.toml plants three more, each in a copy of the project: both mixer switches drawn 1 um wide, which the model's IIP3 row catches at ss_m40_1v62; the Rgm strips of gm_cal drawn at the kit's narrower width, which the gain row catches; and a one-cycle slip in the settling count of bowcap_cal, which the logic bench catches.
 
 ## Tools
 
-The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, netgen, the SKY130 kit under PDK_ROOT, a Python with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by default) to draw the core, and Python with scikit-rf, SciPy and pytest, which `make test` installs with pip.
+The project needs the sign-off command `signoff` installed on the machine: `signoff run signoff/bowcap.toml` judges every row of the specification at every corner, and only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending). It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog 13, Yosys, OpenSTA, the stock OpenROAD flow under FLOW_HOME, Magic, netgen, the SKY130 kit under PDK_ROOT, a Python with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by default) to draw the core, and Python with scikit-rf, SciPy and pytest, which `make test` installs with pip.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -66,7 +69,7 @@ Two commands do the whole set-up on a fresh machine:
 | `make run` | builds the logic for ngspice and runs the macro bench at tt_27_1v80 |
 | `make test` | what CI does: the tests, `signoff run` on each configuration in signoff/, and the pending list |
 
-`make layout` draws lna_core into build/gds and `make extract` extracts it and merges its fingers for simulation; the benches need the latter, and `make run` and `make test` call it. Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale`, `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80), `review-headroom` (vds - vdsat of every device that must be saturated), `crossings` (each block's shortest bench at the crossings) and `review-crossing-samples` (the calibration over 20 samples at each crossing). `make layout-plot` redraws doc/plots/layout.png. `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make plots` redraws the datasheet's plots from the last `signoff run` (it needs matplotlib).
+`make layout` draws lna_core into build/gds and `make extract` extracts it and merges its fingers for simulation; the benches need the latter, and `make run` and `make test` call it. Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale`, `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80), `review-headroom` (vds - vdsat of every device that must be saturated), `crossings` (each block's shortest bench at the crossings) and `review-crossing-samples` (the calibration over 20 samples at each crossing). `make layout-plot` redraws doc/plots/layout.png. `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make model-params` runs the model bench at the four corners and keeps its parameter files in model/params, which the logic bench reads. `make logic-bench`, `make logic-reset` and `make flow` run the logic's checks by hand. `review-iip3-levels` sweeps the two-tone level, `review-schematic` runs the main benches on the schematic of lna_core, `review-cal-samples` calibrates 5 mismatch samples at each corner, and `make curves` runs the rf bench with a noise sweep. `make plots` redraws the datasheet's plots from those runs (it needs matplotlib).
 
 ## Interface
 
@@ -90,8 +93,10 @@ Every digital input goes through a sky130_fd_sc_hd buffer or inverter inside the
 | cells/ | one SPICE subcircuit a block, and the top bowcap.spice |
 | layout/ | the klayout.db script that draws lna_core, the finger merge of its extraction, and its picture |
 | rtl/ | bowcap_cal.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
+| model/ | the real-number model, its small testbench, and its parameter files a corner (generated by `make model-params`) |
+| flow/ | the script, config.mk and constraints that run the stock OpenROAD flow on bowcap_cal |
 | benches/ | ngspice decks and the command benches (Python) that signoff runs |
 | measure/ | S-parameter, noise figure and IIP3 extraction on scikit-rf |
 | signoff/ | the configurations (bowcap, crossings, lna_core), the copy of the locked limits, and the pending list |
-| tests/ | tests of the measurement code and the cosimulation; tests/cases holds their inputs, tests/faults the planted faults |
+| tests/ | tests of the measurement code and the cosimulation, the logic bench and reset test (tests/logic); tests/cases holds their inputs, tests/faults the planted faults |
 | doc/ | datasheet, design review, notes on each design failure, review-run records and plots |

@@ -30,14 +30,39 @@ From `signoff run signoff/bowcap.toml` in `make test` on this machine:
 | supply power, RF off (mW) | 21.23 | | | | at most 22, tt only |
 | IIP3, tones at 2.43 and 2.45 GHz, -35 dBm a tone, transistor run (dBm) | -6.55 | | | | at least -15 |
 | IM3 slope between -41 and -35 dBm a tone | 2.50 | | | | |
+| IIP3 from the model at the held code (dBm) | -2.63 | -10.35 | -7.69 | -9.03 | at least -15 |
+| model gain less transistor gain, worst of codes 0, 16, 32, 48, 63 (dB) | -0.26 | -0.27 | -0.25 | -0.18 | within 1 |
+| model gain at the held code (dB) | 26.13 | 24.33 | 24.93 | 26.61 | |
+| model NF at the held code (dB) | 4.08 | 5.36 | 3.56 | 3.10 | |
 | whole macro after a 1 us ramp: gain of a 2.44 GHz tone (dB) | 26.41 | 24.45 | 25.28 | 26.80 | at least 20 |
 | whole macro after a 10 us ramp (dB) | 26.41 | | | | at least 20 (project row) |
 | replica error at the code the macro holds after the ramp (%) | -0.59 | +1.98 | -0.73 | -1.02 | within 6 (project row) |
 | start-up: bias and first stage within 1% (ns after the ramp) | 410 | 550 | 548 | 298 | at most 1000 |
 
+The model's rows come from `make model-params` (doc/runs/model.txt), which runs the model bench of the CI configuration at each corner. The other rows come from the CI run.
+
 The NF at ss_125_1v62 misses the specification's 4.5 dB. The extraction has no gate or source resistance, which adds about 0.13 dB more (doc/notes/layout-core-resistance.md), so 5.48 dB is the best figure. Three recorded attempts did not close it (README, signoff/pending). The macro figure at ff_m40_1v98 comes from `signoff sim signoff/bowcap.toml macro --corner ff_m40_1v98` after the fix of its stop time (doc/notes/measure-wrdata-digits.md).
 
 The tank peaks above 2.44 GHz at tt_27_1v80 (near 2.51 GHz) and ff_m40_1v98, and near 2.42 GHz at ss_125_1v62, as the gain curve shows. The centre moves with the MIM corner.
+
+## After calibration, schematic of lna_core
+
+The same benches with the schematic of lna_core in place of its extraction and no layout estimate (`make review-schematic`, doc/runs/schematic.txt):
+
+| Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
+|---|---|---|---|---|---|
+| voltage gain at 2.44 GHz (dB) | 27.53 | 27.05 | 28.14 | 27.31 | at least 20 |
+| worst S11, 2.40 to 2.48 GHz (dB) | -12.90 | -13.21 | -13.54 | -11.19 | at most -8 |
+| NF at 2.44 GHz (dB) | 3.59 | **4.70** | 3.06 | 2.77 | at most 4.5 |
+| held code | 30 | 31 | 23 | 31 | |
+| gm(Mr) Rgm against T0 (%) | -0.59 | +1.98 | -0.73 | -1.02 | within 6 |
+| cycles from EN to done | 44 | 44 | 44 | 44 | at most 80 |
+| Rollett K, least, codes 0 and 63 | 16.8 | 9.94 | 10.9 | 20.3 | above 1 |
+| \|delta\|, greatest, codes 0 and 63 | 0.908 | 0.920 | 0.914 | 0.891 | below 1 |
+| IIP3 from the model at the held code (dBm) | -0.39 | -12.34 | -8.53 | -10.78 | at least -15 |
+| model gain less transistor gain, worst code (dB) | -0.18 | -0.13 | -0.12 | -0.16 | within 1 |
+
+The extraction costs 0.7 to 2.8 dB of gain, 1.3 to 3.7 dB of S11 and 0.3 to 0.7 dB of NF against the schematic. The NF misses at ss_125_1v62 on the schematic too. The twotone, power, macro and startup benches were not run on the schematic.
 
 ## Under mismatch
 
@@ -77,6 +102,10 @@ From the CI run, 20 seeded mismatch samples at each corner:
 | gm(Mr) Rgm against T0 (%) | -1.51 to +1.00 | -0.04 to +2.35 | -1.43 to +1.59 | -2.25 to +0.20 | within 6 |
 | held code over the samples | 28 to 32 | 29 to 32 | 21 to 26 | 29 to 33 | 0 to 63 |
 
+![Held code and replica error over 5 mismatch samples at the four corners, extracted core](plots/calibration.png)
+
+The plot comes from `make review-cal-samples` (doc/runs/cal-samples.txt), 5 samples a corner with their own seeds.
+
 T0 is 0.7717, the midpoint of the replica's crossings at ff_m40_1v98 (0.7651) and ss_125_1v62 (0.7784) in the t0 bench (doc/notes/calibration-t0-midpoint.md). The error is gm of the replica from the simulator times Rgm from its own voltage and current, against T0, at the held code with CALEN high and STEP low.
 
 ## Schematic with layout estimates
@@ -103,8 +132,43 @@ From `make review-midscale` (doc/runs/midscale.txt), extracted core. The code is
 | IIP3, transistor two-tone run at -35 dBm a tone (dBm) | -6.84 | | | |
 | IM3 slope between -41 and -35 dBm a tone | 2.52 | | | |
 | supply power, RF off (mW) | 21.88 | | | |
+| schematic of lna_core: voltage gain (dB) | 27.83 | 27.14 | 30.18 | 27.37 |
+| schematic: worst S11 (dB) | -12.73 | -13.20 | -12.46 | -11.15 |
+| schematic: NF (dB) | 3.54 | **4.68** | 2.75 | 2.76 |
 
-The calibration holds codes 30, 31, 23 and 31 at these corners, so midscale differs most at ss_m40_1v62, where the higher current gives 2.2 dB more gain and 0.35 dB less NF than after calibration.
+The schematic rows come from `make review-schematic` (doc/runs/schematic.txt); the midscale two-tone and power runs were not made on the schematic. The calibration holds codes 30, 31, 23 and 31 at these corners, so midscale differs most at ss_m40_1v62, where the higher current gives 2.2 dB more gain and 0.35 dB less NF than after calibration.
+
+## Real-number model
+
+model/bowcap_model.sv solves the small-signal circuit of the amplifier at 2.44 GHz for a code and HALF, with parameters that benches/model.py measures on the extracted core at codes 0, 16, 32, 48 and 63 (doc/notes/model.md). model/params holds one file a corner, made by `make model-params`.
+
+![Model and transistor gain over the code range, extracted core](plots/model_gain.png)
+
+Over the five codes the model reads from 0.27 dB below to 0.07 dB above the transistor AC run (doc/runs/model.txt). At the held code of tt_27_1v80 its IIP3 is -2.63 dBm against -6.55 dBm from the two-tone run at -35 dBm a tone, 3.9 dB higher. The difference is the held-on switches' term in vds |vds| of the kit's device model, which a cubic cannot carry. With linear switches the two-tone run gives -3.19 dBm (doc/notes/mixer-switch-im3.md).
+
+## IIP3 against tone level
+
+`make review-iip3-levels` (doc/runs/iip3-levels.txt), extracted core, tt_27_1v80, code 30, each slope between the level and 6 dB below it:
+
+| Tone (dBm) | -55 | -50 | -45 | -40 | -35 | -30 |
+|---|---|---|---|---|---|---|
+| IIP3 (dBm) | -13.65 | -11.44 | -9.70 | -7.77 | -6.55 | -5.88 |
+| IM3 slope | 1.96 | 2.16 | 2.29 | 2.47 | 2.50 | 2.70 |
+
+At -25 dBm a tone the measurement refuses the record as compressed. The slope stays below 3 because of the switch model's term in vds |vds| at Vds = 0, so IIP3 is stated at -35 dBm a tone with its slope, and figures below -45 dBm are not a true intercept.
+
+## Calibration logic
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| logic bench failures, 596 cases over the four parameter files | 0 | 0 | `make logic-bench` |
+| outputs unknown after reset, Icarus | 0 | 0 | `make logic-reset` |
+| routing and antenna violations, stock OpenROAD flow, sky130hd | 0 | 0 | `make flow` |
+| worst slack at ss_100C_1v60, 5% derate (ns) | 0.138 (hold), 40.21 (setup) | at least 0 | `make flow` |
+| worst slack at ff_n40C_1v95, 5% derate (ns) | 0.296 (hold), 41.76 (setup) | at least 0 | `make flow` |
+| cells, of which flip-flops | 211, 26 | | `make flow` |
+
+doc/notes/logic-bench.md and doc/notes/logic-flow.md give the cases and the constraints.
 
 ## Layout
 
@@ -114,12 +178,12 @@ lna_core is 403 um by 307 um (123,600 um2 of cell area in the lna_core configura
 
 ## Curves
 
-![Input match and gain against frequency at the four corners, extracted core](plots/rf_corners.png)
+![Input match, gain and NF against frequency at the four corners, extracted core](plots/rf_corners.png)
 
 ![Rollett K from 10 MHz to 20 GHz at codes 0 and 63, extracted core](plots/stability.png)
 
-Both plots are drawn by doc/plots/make_plots.py from the Touchstone files of the CI run.
+doc/plots/make_plots.py draws the plots: the first from `make curves` (the rf bench at the held code with a noise sweep), the stability plot from the Touchstone files of a CI run, the others from the files of doc/runs that they name.
 
 ## Known misses
 
-NF misses at ss_125_1v62 (5.35 dB extracted, 5.48 dB with the resistance share) and at the four hot crossings. The stretch rows are missed: S11 is -9.55 dB at worst against -12 dB, and NF 5.35 dB against 3.5 dB. The 50 mV headroom budget is missed by the load's main device eight codes above the held code at the slow corners (doc/runs/headroom.txt). The real-number model, and with it the model's IIP3 at every corner and its agreement with the transistors, is not built yet. signoff/pending names every open item.
+NF misses at ss_125_1v62 (5.35 dB extracted, 5.48 dB with the resistance share, 4.70 dB on the schematic) and at the four hot crossings. The stretch rows are missed: S11 is -9.55 dB at worst against -12 dB, and NF 5.35 dB against 3.5 dB. The 50 mV headroom budget is missed by the load's main device eight codes above the held code at the slow corners (doc/runs/headroom.txt). signoff/pending names every open item.
