@@ -28,41 +28,36 @@ def sparameter_deck(env, code, half):
             + ".endc\n.end\n")
 
 
-def noise_deck(env, code, half):
+NOISE_POINT = ("noise v(mix) vnoise lin 1 %g %g 1\n" % (CENTRE, CENTRE)
+               + "print onoise_spectrum onoise_rsrc\n")
+
+
+def noise_deck(env, code, half, title="rf noise at the held code", analysis=NOISE_POINT):
     # ngspice 45 takes an instance temp= as an offset, so dtemp puts the source at 290 K
-    return (held_circuit(env, "rf noise at the held code", code, half)
+    return (held_circuit(env, title, code, half)
             + ".options sparse\n"
             + "vnoise rfsrc 0 dc 0 ac 1\n"
             + "rsrc rfsrc rfin 50 dtemp=%g\n" % (16.85 - env["temp"])
             + ".control\n"
             + "set num_threads=1\n"
             + "set sqrnoise\n"
-            + "noise v(mix) vnoise lin 1 %g %g 1\n" % (CENTRE, CENTRE)
-            + "print onoise_spectrum onoise_rsrc\n"
+            + analysis
             + ".endc\n.end\n")
 
 
-def noise_curve_deck(env, code, half):
-    return (held_circuit(env, "rf noise against frequency at the held code", code, half)
-            + ".options sparse\n"
-            + "vnoise rfsrc 0 dc 0 ac 1\n"
-            + "rsrc rfsrc rfin 50 dtemp=%g\n" % (16.85 - env["temp"])
-            + ".control\n"
-            + "set num_threads=1\n"
-            + "set sqrnoise\n"
-            + "set wr_singlescale\n"
-            + "set numdgt=8\n"
-            + "noise v(mix) vnoise lin 31 2.3e9 2.6e9 1\n"
-            + "setplot noise1\n"
-            + "let figure = 10 * log10(onoise_spectrum / onoise_rsrc)\n"
-            + "wrdata rf_nf.dat figure\n"
-            + ".endc\n.end\n")
+NOISE_CURVE = ("set wr_singlescale\n"
+               "set numdgt=8\n"
+               "noise v(mix) vnoise lin 31 2.3e9 2.6e9 1\n"
+               "setplot noise1\n"
+               "let figure = 10 * log10(onoise_spectrum / onoise_rsrc)\n"
+               "wrdata rf_nf.dat figure\n")
 
 
 def body(env):
     code, half = calibrate.setting(env)
     if "--curves" in sys.argv[1:]:
-        sim.run(env, "noise_curve", noise_curve_deck(env, code, half))
+        sim.run(env, "noise_curve",
+                noise_deck(env, code, half, "rf noise against frequency at the held code", NOISE_CURVE))
 
     sim.run(env, "sparameters", sparameter_deck(env, code, half))
     log = sim.run(env, "noise", noise_deck(env, code, half))

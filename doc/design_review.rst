@@ -118,9 +118,9 @@ The plan was reviewed once before design work, in three independent passes by re
    * - B6
      - The two-tone IIP3 depends on the tone level (slope 2.37).
      - risks iip3
-     - The twotone bench prints the IM3 slope between its level and 6 dB below it.
-     - iip3_transistor row in CI
-     - -6.55 dBm at tt_27_1v80. The level sweep and the cause of the slope belong to the model's work and are not run yet.
+     - The twotone bench prints the IM3 slope between its level and 6 dB below it; the cause was traced to a term in vds abs(vds) of the held-on switches in the kit's device model, mostly its velocity saturation (doc/notes/mixer-switch-im3.md); IIP3 is stated at -35 dBm a tone with its slope, and the model is compared there.
+     - iip3_transistor row in CI; ``make review-iip3-levels``; the model bench
+     - -6.55 dBm at -35 dBm a tone (slope 2.50), -13.65 dBm at -55 dBm (slope 1.96) (doc/runs/iip3-levels.txt). The model gives -2.63 dBm at the same code, 3.9 dB higher; with linear switches the two-tone run gives -3.19 dBm.
    * - B7
      - A y12 and y21 swap, a unilateral K and NaN inputs passed the measurement tests.
      - risks every RF row
@@ -168,4 +168,4 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks the CI time
      - One nominal run a crossing in CI; ``make review-crossing-samples`` records the 20 samples; calibration transients halt once HALF is high (doc/notes/calibration-halt-at-half.md).
      - CI time
-     - Two whole runs of ``bash .ci/run`` on clean clones: 16 minutes and 111 CPU minutes, then 21 minutes and 147 CPU minutes for the same design. The crossings' rf rows were then kept to ff_125_1v62; the CI time stays listed in signoff/pending until its margin is measured.
+     - Two whole runs of ``bash .ci/run`` on clean clones: 16 minutes and 111 CPU minutes, then 21 minutes and 147 CPU minutes for the same design. The crossings' rf rows were then kept to ff_125_1v62 and the calibration transient loosened to reltol 1e-3 with the same codes in 12 paired runs (doc/notes/calibration-transient-tolerance.md). With the model, logic and flow benches and three more faults added, the run on a clean clone of commit 32eaa4b took 13.5 minutes and 87 CPU minutes with nothing else running.

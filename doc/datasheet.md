@@ -17,7 +17,7 @@ The source is 50 ohm at 290 K, IREF is 10 uA, the supply reaches the macro throu
 
 ## After calibration, extracted core
 
-From `signoff run signoff/bowcap.toml` in `make test` on this machine:
+From `signoff run signoff/bowcap.toml` in `bash .ci/run` on a clean clone of commit 32eaa4b:
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ From the same CI run, 5 seeded samples at each corner, every sample calibrated:
 | Figure | ff_m40_1v98 | ss_125_1v62 | Limit |
 |---|---|---|---|
 | voltage gain (dB) | 25.66 to 27.37 | 24.22 to 24.67 | at least 20 |
-| worst S11 (dB) | -10.00 to -9.83 | -9.60 to -9.50 | at most -8 |
+| worst S11 (dB) | -9.93 to -9.83 | -9.60 to -9.50 | at most -8 |
 | NF (dB) | 3.09 to 3.14 | **5.35 to 5.40** | at most 4.5 |
 
 At tt_27_1v80 over 20 samples (`make review-match-mismatch`, doc/runs/match-mismatch.txt): gain 25.75 to 27.13 dB, S11 -10.47 to -10.19 dB, NF 4.02 to 4.12 dB, held code 28 to 32.

@@ -1,4 +1,4 @@
-Made by `signoff run signoff/lna_core.toml` in `bash .ci/run` on a clean clone (commit f2d15bd), verdict PASS.
+Made by `signoff run signoff/lna_core.toml`, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
