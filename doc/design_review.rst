@@ -168,4 +168,4 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks the CI time
      - One nominal run a crossing in CI; ``make review-crossing-samples`` records the 20 samples; calibration transients halt once HALF is high (doc/notes/calibration-halt-at-half.md).
      - CI time
-     - Two whole runs of ``bash .ci/run`` on clean clones: 16 minutes and 111 CPU minutes, then 21 minutes and 147 CPU minutes for the same design. The crossings' rf rows were then kept to ff_125_1v62 and the calibration transient loosened to reltol 1e-3 with the same codes in 12 paired runs (doc/notes/calibration-transient-tolerance.md). With the model, logic and flow benches and three more faults added, the run on a clean clone of commit 32eaa4b took 13.5 minutes and 87 CPU minutes with nothing else running.
+     - Two whole runs of ``bash .ci/run`` on clean clones: 16 minutes and 111 CPU minutes, then 21 minutes and 147 CPU minutes for the same design. The crossings' rf rows were then kept to ff_125_1v62 and the calibration transient loosened to reltol 1e-3 with the same codes in 12 paired runs (doc/notes/calibration-transient-tolerance.md). With the model, logic and flow benches and three more faults added, runs on clean clones of commits 32eaa4b and a9d9c4b took 13.5 minutes and 87 CPU minutes, then 15 minutes and 100 CPU minutes, with nothing else running.
