@@ -34,13 +34,18 @@ logic-bench:
 logic-reset:
 	python3 tests/logic/run.py reset
 
-# the model bench at the four corners; its parameter files are kept in model/params for the logic bench
+# the model bench at the four corners; its parameter files are kept in model/params for the logic
+# bench, and its figures in doc/runs/model.txt
 model-params: cosim extract
-	@mkdir -p model/params
+	@mkdir -p model/params $(RUNS)
 	@for corner in $(CORNERS); do \
-		$(SIM) model --corner $$corner --out build/model/$$corner || exit 1; \
+		$(SIM) model --corner $$corner --out build/model/$$corner > build/model_$$corner.log 2>&1 \
+			|| { cat build/model_$$corner.log; exit 1; }; \
 		cp build/model/$$corner/spec/model/$$corner/model.params model/params/$$corner.params || exit 1; \
 	done
+	@for corner in $(CORNERS); do \
+		echo "== model $$corner"; cat build/model/$$corner/spec/model/$$corner/command.log; \
+	done > $(RUNS)/model.txt
 
 # lna_core drawn; then extracted by signoff, with its fingers and mim units merged for simulation
 layout:
@@ -200,7 +205,6 @@ curves: cosim extract
 	done
 
 # held code and replica error over 5 mismatch samples at the four corners, for the datasheet
-review-cal-samples: SHELL := /bin/bash
 review-cal-samples: cosim extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; \
@@ -215,7 +219,6 @@ review-cal-samples: cosim extract
 	exit $$status ) | tee $(RUNS)/cal-samples.txt
 
 # the rf, stability, cal and model benches with the schematic of lna_core in place of its extraction
-review-schematic: SHELL := /bin/bash
 review-schematic: cosim
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; ( status=0; \

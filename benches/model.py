@@ -12,6 +12,9 @@ from benches.cal import T0
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
 CODES = (0, 16, 32, 48, 63)
+
+# the switch's gate and bulk sit on the rails and it carries no dc current, so it is measured once
+SWITCH_CODE = 32
 BOLTZMANN = 1.380649e-23
 MODEL = sim.ROOT / "model" / "bowcap_model.sv"
 MODEL_BENCH = sim.ROOT / "model" / "model_bench.sv"
@@ -327,29 +330,26 @@ def noise_and_sweeps(env, code, devices, values):
                         + "wrdata sweep_%s.dat -i(vdc%s_%s)\n" % (name, name, sensed)
                         + "destroy all\n")
 
-    # held-on switch, drain about the source's level
-    switch = devices["switch"]
-    block.copy("dcsw", switch, values, ())
-    level = voltage(values, switch, "ifi")
-    step = 2 * SWITCH_SPAN / (SWEEP_POINTS - 1)
-    analyses.append("dc vdcsw_mix %.9g %.9g %.9g\n" % (level - SWITCH_SPAN, level + SWITCH_SPAN + step / 2, step)
-                    + "wrdata sweep_switch.dat -i(vdcsw_mix)\n"
-                    + "destroy all\n")
-
-    block.control.append("")
     deck = block.deck(env, "model noise and sweeps at code %d" % code,
                       "set sqrnoise\nset wr_singlescale\nset numdgt=12\n" + "".join(analyses))
-    log = sim.run(env, "model_noise_%d" % code, deck)
-    figures = sim.figures(log)
-    coefficients = {}
-    for name, device, swept, _, span in sweeps + (("switch", switch, "mix", "mix", SWITCH_SPAN),):
-        centre = voltage(values, device, swept) if name != "switch" else level
-        coefficients[name] = cubic(env["dir"] / ("sweep_%s.dat" % name), centre)
-    return figures, coefficients
+    coefficients = run_sweeps(env, "model_noise_%d" % code, deck,
+                              {name: voltage(values, device, swept) for name, device, swept, _, _ in sweeps})
+    return coefficients.pop("figures"), coefficients
+
+
+def run_sweeps(env, name, deck, centres):
+    """Run DECK and fit the third-order coefficient of each sweep_NAME.dat about its centre; a
+    sweep file of an earlier run is removed first, so that a sweep that fails is never read."""
+    for sweep in centres:
+        (env["dir"] / ("sweep_%s.dat" % sweep)).unlink(missing_ok=True)
+    result = {"figures": sim.figures(sim.run(env, name, deck))}
+    for sweep, centre in centres.items():
+        result[sweep] = cubic(env["dir"] / ("sweep_%s.dat" % sweep), centre)
+    return result
 
 
 def cubic(path, centre):
-    """First and third derivative terms of current against voltage, by a fifth-order fit."""
+    """Third-order coefficient of current against voltage, by a fifth-order fit."""
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
@@ -359,7 +359,7 @@ def cubic(path, centre):
     offset = data[:, 0] - centre
     scale = np.max(np.abs(offset))
     fit = np.polynomial.polynomial.polyfit(offset / scale, data[:, 1], 5)
-    return fit[1] / scale, fit[2] / scale ** 2, fit[3] / scale ** 3
+    return fit[3] / scale ** 3
 
 
 def decoupling(core):
@@ -421,7 +421,7 @@ def passive_values(env, elements, supply):
     return result
 
 
-# the model reads these in this order; tables hold one value a code of CODES
+# the parameter file's names, which the model looks up; tables hold one value a code of CODES
 CONSTANTS = ("temperature", "cin", "cf", "cl", "cc2", "c2", "cc", "ccas", "rb", "rg2", "tank_l", "tank_r",
              "supply_g", "supply_c", "rif", "cif", "gsw", "csw_mix", "csw_if", "asw3")
 TABLES = ("gmr", "gm1", "gds1", "cgs1", "cgd1", "cdb1", "gamma1", "a3_m1",
@@ -485,20 +485,17 @@ def body(env):
             "gmr": gmr,
             "gm1": first["gm"], "gds1": first["gds"], "cgs1": first["cgs"], "cgd1": first["cgd"],
             "cdb1": first["cdb"], "gamma1": noise1 / (kt4 * first["gm"]),
-            "a3_m1": coefficients["m1"][2],
+            "a3_m1": coefficients["m1"],
             "gload": load.real, "cload": load.imag / OMEGA, "nload": noise_load / kt4,
             "gm2": second["gm"], "gds2": second["gds"], "cgs2": second["cgs"], "cgd2": second["cgd"],
             "cdb2": second["cdb"], "gamma2": noise2 / (kt4 * second["gm"]),
-            "a3_m2": coefficients["m2"][2], "a3_m2d": coefficients["m2d"][2],
+            "a3_m2": coefficients["m2"], "a3_m2d": coefficients["m2d"],
             "gm3": third["gm"], "gmb3": third["gmb"], "gds3": third["gds"], "cgs3": third["cgs"],
             "cgd3": third["cgd"], "cgb3": third["cgb"], "cs3": third["cs"], "cd3": third["cd"],
-            "a3_m3": coefficients["m3"][2],
+            "a3_m3": coefficients["m3"],
         }
-        if code == CODES[0]:
-            switch = coefficients["switch"]
-            constants["asw3"] = switch[2]
-
-    constants["gsw"], constants["csw_mix"], constants["csw_if"] = switch_model(env, devices, values)
+        if code == SWITCH_CODE:
+            constants.update(switch_model(env, devices, values))
     parameters = env["dir"] / "model.params"
     write_parameters(parameters, env, constants, tables)
 
@@ -516,16 +513,28 @@ def body(env):
 
 
 def switch_model(env, devices, values):
-    """On-conductance of the held-on switch, and its capacitances from each side to ground."""
+    """On-conductance of the held-on switch, its capacitances from each side to ground, and its
+    third-order coefficient about Vds = 0."""
     block = Block()
     block.two_port("sw", devices["switch"], values, "mix", "ifi")
-    log = sim.run(env, "model_switch", block.deck(env, "model switch", "ac lin 1 %g %g\n" % (FREQUENCY, FREQUENCY)))
-    signal = sim.figures(log)
+    switch = devices["switch"]
+    block.copy("dcsw", switch, values, ())
+    level = voltage(values, switch, "ifi")
+    step = 2 * SWITCH_SPAN / (SWEEP_POINTS - 1)
+    analyses = ("ac lin 1 %g %g\n" % (FREQUENCY, FREQUENCY)
+                + "".join(block.control)
+                + "set wr_singlescale\nset numdgt=12\n"
+                + "dc vdcsw_mix %.9g %.9g %.9g\n" % (level - SWITCH_SPAN, level + SWITCH_SPAN + step / 2, step)
+                + "wrdata sweep_switch.dat -i(vdcsw_mix)\n")
+    block.control = []
+    result = run_sweeps(env, "model_switch", block.deck(env, "model switch", analyses), {"switch": level})
+    signal = result["figures"]
     y11 = admittance(signal, "sw", "mix", "mix")
     y12 = admittance(signal, "sw", "mix", "ifi")
     y21 = admittance(signal, "sw", "ifi", "mix")
     y22 = admittance(signal, "sw", "ifi", "ifi")
-    return -(y12 + y21).real / 2, (y11 + y12).imag / OMEGA, (y22 + y21).imag / OMEGA
+    return {"gsw": -(y12 + y21).real / 2, "csw_mix": (y11 + y12).imag / OMEGA,
+            "csw_if": (y22 + y21).imag / OMEGA, "asw3": result["switch"]}
 
 
 if __name__ == "__main__":

@@ -120,7 +120,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks iip3
      - The twotone bench prints the IM3 slope between its level and 6 dB below it; the cause was traced to a term in vds abs(vds) of the held-on switches in the kit's device model, mostly its velocity saturation (doc/notes/mixer-switch-im3.md); IIP3 is stated at -35 dBm a tone with its slope, and the model is compared there.
      - iip3_transistor row in CI; ``make review-iip3-levels``; the model bench
-     - -6.55 dBm at -35 dBm a tone (slope 2.50), -13.65 dBm at -55 dBm (slope 1.96) (doc/runs/iip3-levels.txt). The model gives -2.63 dBm at the same code, 3.9 dB higher; with linear switches the two-tone run gives -3.19 dBm.
+     - -6.55 dBm at -35 dBm a tone (slope 2.50), -13.65 dBm at -55 dBm (slope 1.96) (doc/runs/iip3-levels.txt). The model gives -2.59 dBm at the same code, 4.0 dB higher; with linear switches the two-tone run gives -3.19 dBm.
    * - B7
      - A y12 and y21 swap, a unilateral K and NaN inputs passed the measurement tests.
      - risks every RF row

@@ -20,8 +20,10 @@ module bowcap_model (
     localparam int RFIN = 0, G1 = 1, D1 = 2, G2 = 3, S2 = 4, TANK = 5, MIX = 6, VCAS = 7, VDD = 8, IF = 9;
     localparam int NODES = 10;
 
-    string keys [0:511];
-    real   values [0:511];
+    localparam int MOST = 512;
+
+    string keys [0:MOST-1];
+    real   values [0:MOST-1];
     int    count;
     logic  loaded = 1'b0;
 
@@ -71,6 +73,7 @@ module bowcap_model (
         while ($fgets(line, fd) != 0) begin
             if (line.len() < 2 || line.substr(0, 0) == "#") continue;
             if ($sscanf(line, "%s %f", key, value) != 2) $fatal(1, "model: unread line %s", line);
+            if (count == MOST) $fatal(1, "model: more than %0d parameters in %s", MOST, path);
             keys[count] = key;
             values[count] = value;
             count++;
@@ -95,21 +98,27 @@ module bowcap_model (
         end
     endtask
 
-    // conductance g and capacitance c between nodes a and b
-    task automatic branch(input int a, input int b, input real g, input real c);
-        entry(a, a, g, OMEGA * c);
-        entry(b, b, g, OMEGA * c);
-        entry(a, b, -g, -OMEGA * c);
-        entry(b, a, -g, -OMEGA * c);
+    // admittance g + j susceptance between nodes a and b
+    task automatic admittance(input int a, input int b, input real g, input real susceptance);
+        entry(a, a, g, susceptance);
+        entry(b, b, g, susceptance);
+        entry(a, b, -g, -susceptance);
+        entry(b, a, -g, -susceptance);
     endtask
 
-    // admittance g + jb between nodes a and b
-    task automatic impedance(input int a, input int b, input real g, input real b_im);
-        entry(a, a, g, b_im);
-        entry(b, b, g, b_im);
-        entry(a, b, -g, -b_im);
-        entry(b, a, -g, -b_im);
+    // conductance g and capacitance c between nodes a and b
+    task automatic branch(input int a, input int b, input real g, input real c);
+        admittance(a, b, g, OMEGA * c);
     endtask
+
+    // tank inductor: series L and R
+    function automatic real tank_conductance();
+        return constant("tank_r") / (constant("tank_r") ** 2 + (OMEGA * constant("tank_l")) ** 2);
+    endfunction
+
+    function automatic real tank_susceptance();
+        return -OMEGA * constant("tank_l") / (constant("tank_r") ** 2 + (OMEGA * constant("tank_l")) ** 2);
+    endfunction
 
     // current gm v(control) drawn out of node out
     task automatic transconductance(input int out, input int control, input real gm);
@@ -183,7 +192,6 @@ module bowcap_model (
     // small-signal circuit at code + half/2, driven from a source of conductance gs
 
     task automatic build(input real at, input real gs);
-        real tank_den;
         clear();
 
         // source and input network
@@ -215,8 +223,7 @@ module bowcap_model (
         branch(VCAS, GND, 0.0, lookup("cgb3", at) + constant("ccas"));
 
         // tank: series L and R and C2 to VDD, the drain of M3
-        tank_den = constant("tank_r") ** 2 + (OMEGA * constant("tank_l")) ** 2;
-        impedance(TANK, VDD, constant("tank_r") / tank_den, -OMEGA * constant("tank_l") / tank_den);
+        admittance(TANK, VDD, tank_conductance(), tank_susceptance());
         branch(TANK, VDD, 0.0, constant("c2"));
         branch(TANK, GND, 0.0, lookup("cd3", at));
 
@@ -318,8 +325,7 @@ module bowcap_model (
         total += at_output(D1, G1, kt4 / constant("rb"));
         total += at_output(G2, GND, kt4 / constant("rg2"));
         total += at_output(S2, GND, kt4 * lookup("gamma2", at) * lookup("gm2", at));
-        total += at_output(TANK, VDD, kt4 * constant("tank_r")
-                           / (constant("tank_r") ** 2 + (OMEGA * constant("tank_l")) ** 2));
+        total += at_output(TANK, VDD, kt4 * tank_conductance());
         total += at_output(MIX, IF, kt4 * 2.0 * constant("gsw"));
         total += at_output(IF, GND, kt4 * 2.0 / constant("rif"));
         nf_db = 10.0 * $log10(total / source);

@@ -8,7 +8,8 @@ module model_bench;
                         .nf_db(nf_db), .iip3_dbm(iip3_dbm));
 
     initial begin
-        if (!$value$plusargs("code=%d", setting)) $fatal(1, "model bench: no +code=N");
+        if (!$value$plusargs("code=%d", setting) || setting < 0 || setting > 63)
+            $fatal(1, "model bench: no +code=N from 0 to 63");
         code = setting[5:0];
         if (!$value$plusargs("half=%d", setting)) setting = 0;
         half = setting[0];

@@ -33,8 +33,8 @@ lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction,
 | replica gm times R against T0 | within 6% | +2.35% | ss_125_1v62, one of 20 samples | cal bench, 80 runs, CI | met |
 | supply power after calibration, RF off | at most 22 mW | 21.23 mW | tt_27_1v80 | power bench, CI | met |
 | IIP3, transistor two-tone run at -35 dBm a tone (IM3 slope 2.50) | at least -15 dBm | -6.55 dBm | tt_27_1v80 | twotone bench, CI | met |
-| IIP3 from the model at the held code, every corner | at least -15 dBm | -10.35 dBm | ss_125_1v62 | model bench, CI | met |
-| model gain less transistor gain, worst code | within 1 dB | -0.27 dB | ss_125_1v62 | model bench, CI | met |
+| IIP3 from the model at the held code, every corner | at least -15 dBm | -10.30 dBm | ss_125_1v62 | model bench, CI | met |
+| model gain less transistor gain, worst code | within 1 dB | -0.26 dB | ss_125_1v62 | model bench, CI | met |
 | whole macro, typical corner | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
 | whole macro, every corner | at least 20 dB | 24.45 dB | ss_125_1v62 | macro bench, CI | met |
 | start-up settling after the supply ramp | at most 1000 ns | 550 ns | ss_125_1v62 | startup bench, CI | met |

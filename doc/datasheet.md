@@ -30,8 +30,8 @@ From `signoff run signoff/bowcap.toml` in `bash .ci/run` on a clean clone of com
 | supply power, RF off (mW) | 21.23 | | | | at most 22, tt only |
 | IIP3, tones at 2.43 and 2.45 GHz, -35 dBm a tone, transistor run (dBm) | -6.55 | | | | at least -15 |
 | IM3 slope between -41 and -35 dBm a tone | 2.50 | | | | |
-| IIP3 from the model at the held code (dBm) | -2.63 | -10.35 | -7.69 | -9.03 | at least -15 |
-| model gain less transistor gain, worst of codes 0, 16, 32, 48, 63 (dB) | -0.26 | -0.27 | -0.25 | -0.18 | within 1 |
+| IIP3 from the model at the held code (dBm) | -2.59 | -10.30 | -7.67 | -9.03 | at least -15 |
+| model gain less transistor gain, worst of codes 0, 16, 32, 48, 63 (dB) | -0.25 | -0.26 | -0.25 | -0.18 | within 1 |
 | model gain at the held code (dB) | 26.13 | 24.33 | 24.93 | 26.61 | |
 | model NF at the held code (dB) | 4.08 | 5.36 | 3.56 | 3.10 | |
 | whole macro after a 1 us ramp: gain of a 2.44 GHz tone (dB) | 26.41 | 24.45 | 25.28 | 26.80 | at least 20 |
@@ -144,7 +144,7 @@ model/bowcap_model.sv solves the small-signal circuit of the amplifier at 2.44 G
 
 ![Model and transistor gain over the code range, extracted core](plots/model_gain.png)
 
-Over the five codes the model reads from 0.27 dB below to 0.07 dB above the transistor AC run (doc/runs/model.txt). At the held code of tt_27_1v80 its IIP3 is -2.63 dBm against -6.55 dBm from the two-tone run at -35 dBm a tone, 3.9 dB higher. The difference is the held-on switches' term in vds |vds| of the kit's device model, which a cubic cannot carry. With linear switches the two-tone run gives -3.19 dBm (doc/notes/mixer-switch-im3.md).
+Over the five codes the model reads from 0.26 dB below to 0.07 dB above the transistor AC run (doc/runs/model.txt). At the held code of tt_27_1v80 its IIP3 is -2.59 dBm against -6.55 dBm from the two-tone run at -35 dBm a tone, 4.0 dB higher. The difference is the held-on switches' term in vds |vds| of the kit's device model, which a cubic cannot carry. With linear switches the two-tone run gives -3.19 dBm (doc/notes/mixer-switch-im3.md).
 
 ## IIP3 against tone level
 

@@ -29,9 +29,9 @@ benches/model.py finds the devices and passives in the netlist that signoff pass
 - a noise run of M1, M2 and the load stack into a 0 V source, which gives gamma and the load's noise conductance;
 - DC sweeps about the operating point, fitted by a fifth-order polynomial: 121 points over ±30 mV on the gates of M1 and M2, ±100 mV on the drains of M2 and M3, and ±50 mV across a switch about Vds = 0.
 
-The passives, the tank and the supply network (the package of the benches and the core's decoupling) are each driven alone. The model interpolates each table linearly in code + HALF/2 and extends the last segment to 63.5.
+The held-on switch has its gate and bulk on the rails and no DC current, so its two-port and sweep are taken once, at the operating point of code 32. The passives, the tank and the supply network (the package of the benches and the core's decoupling) are each driven alone. The model interpolates each table linearly in code + HALF/2 and extends the last segment to 63.5.
 
-The bench writes model.params in its run folder, then runs the model at the five codes against the transistor gain and once at the code that a calibration with the real logic holds. It prints gain_error_db (the signed worst of model less transistor), iip3_dbm, gain_db and nf_db at the held code, and the gains at each code. `make model-params` runs it at the four corners and copies the files into model/params for the logic bench.
+The bench writes model.params in its run folder, then runs the model at the five codes against the transistor gain and once at the code that a calibration with the real logic holds. It prints gain_error_db (the signed worst of model less transistor), iip3_dbm, gain_db and nf_db at the held code, and the gains at each code. `make model-params` runs it at the four corners, copies the files into model/params for the logic bench and the figures into doc/runs/model.txt.
 
 ## Results
 
@@ -39,11 +39,11 @@ From `make model-params` (`signoff sim signoff/bowcap.toml model --corner CORNER
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|
-| model less transistor gain, worst code (dB) | -0.26 | -0.27 | -0.25 | -0.18 | within 1 |
+| model less transistor gain, worst code (dB) | -0.25 | -0.26 | -0.25 | -0.18 | within 1 |
 | held code | 30 | 31 | 23 | 31 | |
 | model gain at the held code (dB) | 26.13 | 24.33 | 24.93 | 26.61 | |
 | model NF at the held code (dB) | 4.08 | 5.36 | 3.56 | 3.10 | |
-| model IIP3 at the held code (dBm) | -2.63 | -10.35 | -7.69 | -9.03 | at least -15 |
+| model IIP3 at the held code (dBm) | -2.59 | -10.30 | -7.67 | -9.03 | at least -15 |
 
 The model's NF is within 0.03 dB of the transistor .noise figure of the rf bench at each corner (datasheet, after calibration).
 
@@ -51,6 +51,6 @@ The first build took VDD and M3's gate as AC grounds and read 0.55 to 0.98 dB ab
 
 ## IIP3 against the two-tone run
 
-At tt_27_1v80 the model gives -2.63 dBm at code 30, and the transistor two-tone run at -35 dBm a tone gives -6.55 dBm with an IM3 slope of 2.50, so the model reads 3.9 dB higher. The switch's third-order term is fitted over ±50 mV, about the peak voltage across a switch at that tone level. The kit's nfet_01v8 has a term in vds |vds| at Vds = 0 (doc/notes/mixer-switch-im3.md), which a cubic cannot hold, so the fitted a3 of the switch grows as the span shrinks and the model's switch term is only right near that level. With linear switches the two-tone run gives -3.19 dBm, 0.6 dB from the model.
+At tt_27_1v80 the model gives -2.59 dBm at code 30, and the transistor two-tone run at -35 dBm a tone gives -6.55 dBm with an IM3 slope of 2.50, so the model reads 4.0 dB higher. The switch's third-order term is fitted over ±50 mV, about the peak voltage across a switch at that tone level. The kit's nfet_01v8 has a term in vds |vds| at Vds = 0 (doc/notes/mixer-switch-im3.md), which a cubic cannot hold, so the fitted a3 of the switch grows as the span shrinks and the model's switch term is only right near that level. With linear switches the two-tone run gives -3.19 dBm, 0.6 dB from the model.
 
 The model leaves out the second-order products that mix back to the IM3 frequencies through the difference and sum tones, the vgs-vds cross terms of M2 near triode, and the nonlinearity of the load and the IF loads.
