@@ -20,7 +20,7 @@ Because the match rests on gm1, a start-up calibration holds it. A 6-bit current
 
 ## Results
 
-lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction, so gain, S11 and NF below are figures of the extracted core, with the other blocks as schematics. signoff labels such rows "on the schematic" because its configuration is of kind models. The extraction is capacitance only, fingers and MIM units merged (doc/notes/layout-extraction-merge.md). Figures come from `signoff run signoff/bowcap.toml` over tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, and `signoff run signoff/crossings.toml` over seven crossings of the ranges, both in `bash .ci/run` on a clean clone of commit 32eaa4b; `make record` copied their tables to doc/runs (bowcap.table.md, crossings.table.md, lna_core.table.md). doc/datasheet.md has every corner. That whole CI run took 13.5 minutes on 8 cores and 87 CPU minutes (5113 s user and 110 s system by /usr/bin/time), and a second one, of commit a9d9c4b with the same figures, 15 minutes and 100 CPU minutes, both with nothing else running; the calibration transient runs at a relative tolerance of 1e-3 (doc/notes/calibration-transient-tolerance.md), and the crossings' rf rows run at ff_125_1v62 only.
+lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction, so gain, S11 and NF below are figures of the extracted core, with the other blocks as schematics. signoff labels such rows "on the schematic" because its configuration is of kind models. The extraction is capacitance only, fingers and MIM units merged (doc/notes/layout-extraction-merge.md). Figures come from `signoff run signoff/bowcap.toml` over tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, and `signoff run signoff/crossings.toml` over seven crossings of the ranges, both in `bash .ci/run` on a clean clone of commit 7c57a61; `make record` copied their tables to doc/runs (bowcap.table.md, crossings.table.md, lna_core.table.md). doc/datasheet.md has every corner. That whole CI run took 13.9 minutes on 8 cores and 88 CPU minutes (5186 s user and 111 s system by /usr/bin/time); earlier runs of commits 32eaa4b and a9d9c4b took 13.5 minutes and 87 CPU minutes, and 15 minutes and 100 CPU minutes, all with nothing else running; the calibration transient runs at a relative tolerance of 1e-3 (doc/notes/calibration-transient-tolerance.md), and the crossings' rf rows run at ff_125_1v62 only.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|

@@ -17,7 +17,7 @@ The source is 50 ohm at 290 K, IREF is 10 uA, the supply reaches the macro throu
 
 ## After calibration, extracted core
 
-From `signoff run signoff/bowcap.toml` in `bash .ci/run` on a clean clone of commit 32eaa4b:
+From `signoff run signoff/bowcap.toml` in `bash .ci/run` on a clean clone of commit 7c57a61:
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|

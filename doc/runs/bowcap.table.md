@@ -12,9 +12,9 @@ Made by `signoff run signoff/bowcap.toml`, verdict OPEN.
 | calibration done after enable, 16 MHz clock cycles | at most 80 | 44 | cycles | tt_27_1v80 sample 1 | 44 | 44 | met on the schematic |
 | replica gm times R against its target, after calibration | at least -6, at most 6 | 2.3466 | % | ss_125_1v62 sample 4 | -2.253 | 2.3466 | met on the schematic |
 | supply power after calibration, RF off | at most 22 | 21.232 | mW | tt_27_1v80 | 21.232 | 21.232 | met on the schematic |
-| IIP3 at 2.44 GHz, tones 20 MHz apart, from the model at the calibrated code | at least -15 | -10.345 | dBm | ss_125_1v62 | -10.345 | -2.6279 | met on the schematic |
+| IIP3 at 2.44 GHz, tones 20 MHz apart, from the model at the calibrated code | at least -15 | -10.303 | dBm | ss_125_1v62 | -10.303 | -2.5866 | met on the schematic |
 | IIP3 at 2.44 GHz, tones 20 MHz apart, transistor two-tone run | at least -15 | -6.5525 | dBm | tt_27_1v80 | -6.5525 | -6.5525 | met on the schematic |
-| model gain less transistor gain, worst DAC code | at least -1, at most 1 | -0.26559 | dB | ss_125_1v62 | -0.26559 | -0.1788 | met on the schematic |
+| model gain less transistor gain, worst DAC code | at least -1, at most 1 | -0.2631 | dB | ss_125_1v62 | -0.2631 | -0.1778 | met on the schematic |
 | whole macro: calibrates with RF off, then amplifies a 2.44 GHz tone for 20 ns | at least 20 | 26.413 | dB | tt_27_1v80 | 26.413 | 26.413 | met on the schematic |
 | whole macro: calibrates with RF off, then amplifies a 2.44 GHz tone for 20 ns | at least 20 | 24.446 | dB | ss_125_1v62 | 24.446 | 26.8 | met on the schematic |
 | bias and first stage within 1% of their final values after the supply ramp | at most 1000 | 549.51 | ns | ss_125_1v62 | 297.63 | 549.51 | met on the schematic |
