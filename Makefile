@@ -11,7 +11,7 @@ space := $(empty) $(empty)
 CROSSINGS := $(subst $(space),$(comma),$(CROSSING_NAMES))
 XSIM := signoff sim signoff/crossings.toml
 
-.PHONY: all cosim curves flow logic-bench logic-reset model-params review-cal-samples review-iip3-levels review-schematic layout layout-plot extract run test deps pytest signoff pending lint clean plots record crossings \
+.PHONY: all cosim curves flow logic-bench logic-reset model-params review-cal-samples review-iip3-levels review-schematic layout layout-plot extract extract-rc resistances run test deps pytest signoff pending lint clean plots record crossings \
 	review review-zin review-t0 review-comparator review-cpu review-midscale \
 	review-match-mismatch review-headroom review-crossing-samples
 
@@ -58,6 +58,15 @@ layout-plot: layout
 extract: layout
 	signoff extract layout/extract.toml lna_core
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+
+# the same drawing extracted with the resistance of its wiring, and the path resistances read from it;
+# signoff extract writes one file name, so the resistance netlist is moved aside
+extract-rc: layout
+	signoff extract layout/extract_rc.toml lna_core
+	mv build/extracted/lna_core.spice build/extracted/lna_core_rc.spice
+
+resistances: extract-rc
+	python3 layout/path_resistance.py build/extracted/lna_core_rc.spice
 
 # the macro bench at the typical corner
 run: cosim extract
