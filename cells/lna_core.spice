@@ -14,7 +14,7 @@ xmpc D1 VBPC S1 VDD sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=64 ad=41.76 as=43.06
 
 * second stage, ac-coupled
 xcc2 D1 G2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 2 x 2 units of 30 um, 7.2 pf, large against m2's gate so little of d1's swing is lost
-xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=32 ad=40.6 as=43.14 pd=289.3 ps=307.4 $ 32 copies of xm2b, 3.3 ma and gm/id near 13 at tt
+xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=64 ad=40.6 as=41.87 pd=298.6 ps=307.9 $ 32 copies of xm2b, 3.3 ma and gm/id near 13 at tt
 xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ near the vcas replica's density, isolates the tank from d1
 xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pf, tunes 2 nh with cdb3 and the mixer to 2.44 ghz
 xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 2 x 2 units of 20 um, 3.2 pf, about 1 db of loss into the mixer
@@ -23,7 +23,7 @@ xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 2 x 2 units of 20 um, 3.2 pf
 * one load unit feeds a one-finger copy of m2, so i2 follows the held code at about 0.42 i1 and the gain tracks the calibration.
 xmp2 FEED2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ one load unit
 xmp2c VB2 VBPC FEED2 VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one load cascode unit
-xm2b VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 nf=1 ad=2.538 as=2.538 pd=18.08 ps=18.08 $ one finger of m2
+xm2b VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.538 pd=9.33 ps=18.66 $ one finger of m2
 xrg2 G2 VB2 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, keeps the gate feed off d1
 xcb2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, holds the diode's noise off g2
 
