@@ -60,13 +60,16 @@ extract: layout
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 # the same drawing extracted with the resistance of its wiring, and the path resistances read from it;
-# signoff extract writes one file name, so the resistance netlist is moved aside
+# signoff extract writes one file name, so the resistance netlist is moved aside, and Magic's node
+# file of that run, which places the nodes, is kept beside it
 extract-rc: layout
 	signoff extract layout/extract_rc.toml lna_core
 	mv build/extracted/lna_core.spice build/extracted/lna_core_rc.spice
+	cp build/signoff/extract_rc.extract.lna_core/cells/lna_core/rc/flat.res.ext build/extracted/lna_core_rc.res.ext
 
 resistances: extract-rc
-	python3 layout/path_resistance.py build/extracted/lna_core_rc.spice
+	python3 layout/path_resistance.py build/extracted/lna_core_rc.spice build/extracted/lna_core_rc.res.ext \
+		build/gds/lna_core.pieces
 
 # the macro bench at the typical corner
 run: cosim extract

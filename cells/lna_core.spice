@@ -15,7 +15,7 @@ xmpc D1 VBPC S1 VDD sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=64 ad=41.76 as=43.06
 * second stage, ac-coupled
 xcc2 D1 G2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 2 x 2 units of 30 um, 7.2 pf, large against m2's gate so little of d1's swing is lost
 xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=64 ad=40.6 as=41.87 pd=298.6 ps=307.9 $ 32 copies of xm2b, 3.3 ma and gm/id near 13 at tt
-xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ near the vcas replica's density, isolates the tank from d1
+xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=40 ad=20.3 as=21.32 pd=151.6 ps=159.2 $ near the vcas replica's density, isolates the tank from d1
 xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pf, tunes 2 nh with cdb3 and the mixer to 2.44 ghz
 xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 2 x 2 units of 20 um, 3.2 pf, about 1 db of loss into the mixer
 

@@ -16,7 +16,7 @@ FEED = dict(finger=10000, length=500, fingers=4)
 FEED_CASCODE = dict(finger=4500, length=150, fingers=1)
 M2 = dict(finger=4375, length=150, fingers=64)
 M2_RATIO = 32
-M3 = dict(finger=7000, length=150, fingers=20)
+M3 = dict(finger=3500, length=150, fingers=40)
 RB = dict(width=2850, length=1800)
 RG2 = dict(width=350, length=20000)
 CIN = dict(unit=30000, columns=3, rows=3)
@@ -140,7 +140,7 @@ class Mos:
     1 um wide, joined at both ends of the row; the riser end also goes up to met3.
     """
 
-    END, INNER, GAP, BAR, METAL, REACH, JOIN = 300, 290, 250, 670, 1000, 500, 1500
+    END, INNER, GAP, BAR, METAL, REACH, JOIN = 300, 290, 160, 670, 1000, 500, 1500
 
     def __init__(self, canvas, kind, finger, length, fingers, x, y, flip=False, riser="left",
                  dummies=False):
@@ -305,7 +305,8 @@ def mim_size(spec):
     return spec["columns"] * (spec["unit"] + Mim.GAP) - Mim.GAP
 
 
-# decap ring: the outer edge of a section is at local y = 0 and the core lies towards -y
+# decap ring, in a section's own frame: the outer edge at y = 0 and the core towards -y, with the
+# vss strap along the edge, the damping resistors' heads in it, the capacitor, then the vdd strap
 RING_VSS = 6000
 RING_VDD = 6000
 RES_Y = -RING_VSS - 2800
@@ -326,12 +327,12 @@ def decap_cell(layout, spec, damped):
         return cell
     c.box("met3", cap.plate[0], cap.plate[3], cap.plate[2], RES_Y + 2300)
     for k in range(2):
-        res = HighPoly(c, DAMPING["width"], DAMPING["length"], 4000 + k * 12000 + (size - 56200) // 2, RES_Y)
+        res = HighPoly(c, DAMPING["width"], DAMPING["length"], 4000 + k * 12000 + (size - mim_size(DAMPED)) // 2,
+                       RES_Y)
         low, high = res.heads
         c.stack("met1", "met3", *low)
         c.stack("met1", "met3", *high)
     return cell
-
 
 
 def strap(c, box, *taps):
@@ -393,12 +394,12 @@ def main():
     rb_low, rb_high = rb.heads
     c.stack("met1", "met3", *rb_low)
     c.stack("met1", "met4", *rb_high)
-    arm = (cf_x + mim_size(CF) + 500, rb_high[1], dl, d1_top)
+    arm = (cf_x + mim_size(CF) + 500, min(rb_high[1], d1_top - 2000), dl, max(rb_high[3], d1_top))
     c.box("met4", *arm)
     cf = Mim(c, x=cf_x, y=g1[3] + 1500, **CF)
-    c.box("met3", cf.plate[2], arm[1], rb_high[0], arm[3])
+    c.box("met3", cf.plate[2], min(cf.plate[1], arm[1]), rb_high[0], max(cf.plate[3], arm[3]))
     c.vias("met3", arm[0], arm[1], rb_high[0] - 300, arm[3])
-    g1_tab = (cf_x, g1[3] - 1800, cf_x + 2500, cf.top[1])
+    g1_tab = (cf_x, g1[3] - 1800, cf_x + min(2500, mim_size(CF)), cf.top[1])
     c.box("met4", *g1_tab)
     c.vias("met3", g1_tab[0], g1_tab[1], g1_tab[2], g1[3])
 
@@ -492,7 +493,9 @@ def main():
     c.stack("met1", "met3", *rg2_high)
 
     # stage-two bias diode right of rg2, fingers as m2's; vb2 from its upper band to rg2's head
-    diode_spec = dict(M2, fingers=max(1, M2["fingers"] // M2_RATIO))
+    if M2["fingers"] % M2_RATIO:
+        raise SystemExit("lna_core: m2's %d fingers do not make a 1:%d diode" % (M2["fingers"], M2_RATIO))
+    diode_spec = dict(M2, fingers=M2["fingers"] // M2_RATIO)
     diode = Mos(c, "n", x=rg2.extent[2] + 1500 + Mos.REACH + Mos.JOIN, y=y0, riser="left", **diode_spec)
     diode_tap = diode.body(diode.left_join[0], diode.right_join[2], "below")
     c.box("met3", diode.x - 30, diode_tap[1], diode.right + 30, diode.low_band[3])
@@ -504,7 +507,7 @@ def main():
     m3_x = snap(m2.x + (m2.width - width_of(M3)) / 2)
     m3 = Mos(c, "n", x=m3_x, y=gap_tap[3] + 740 + 1310, riser="left", **M3)
     c.box("met3", m2.x - 30, m2.high_band[1], m2.right + 30, m3.low_edge - 500)
-    c.box("met3", m3_x - 30, m2.high_band[1], m3.right + 30, m3.low_band[3])
+    c.box("met3", max(m2.x, m3_x) - 30, m2.high_band[1], min(m2.right, m3.right) + 30, m3.low_band[3])
 
     # cb2 right of the diode, its plate on the strap
     cb2 = Mim(c, x=diode.right_join[2] + 3000, y=strap_top + 2000, **CB2)
@@ -518,16 +521,16 @@ def main():
 
     # tank: m3's upper band up to a met4 band that runs east over cb2 to c2 and cc
     c.vias("met3", *m3.high_band)
-    tank = (m3_x - 30, vb2[3] + 1500, 0, vb2[3] + 5500)
+    tank = (m3_x - 30, vb2[3] + 1500, 0, vb2[3] + 6500)
     c.box("met4", m3_x - 30, m3.high_band[1], m3.right + 30, tank[3])
-    c2 = Mim(c, x=cb2.plate[2] + 4000, y=strap_top + 2000, **C2)
+    tank_pin = (cb2.plate[2] + 1000, 0, cb2.plate[2] + 6000, tank[3])
+    c2 = Mim(c, x=tank_pin[2] + 1000, y=strap_top + 2000, **C2)
     cc = Mim(c, x=c2.plate[2] + 2000 + 140, y=strap_top + 2000, **CC)
     tank = (tank[0], tank[1], cc.top[2], tank[3])
     c.box("met4", *tank)
     for cap in (c2, cc):
         c.box("met4", cap.top[0], cap.top[3], cap.top[2], tank[3])
         c.stack("met2", "met3", cap.plate[0], 0, cap.plate[2], cap.plate[1])
-    tank_pin = (cb2.plate[2] + 1000, 0, cb2.plate[2] + 3000, tank[3])
     c.box("met4", *tank_pin)
 
     # vcas bypass over m3, its plate on the vss column, its top plate down to m3's riser
@@ -585,7 +588,8 @@ def main():
     c.box("met4", width - RING_DEPTH, 0, width - RING_DEPTH + RING_VDD, inner + RING_VDD)
     c.box("met4", RING_VSS + 1500, inner, width - RING_VSS - 1500, inner + RING_VDD)
     sections = [decap_cell(layout, DAMPED, True), decap_cell(layout, UNDAMPED, False)]
-    kinds = [0] * DAMPED["count"] + [1] * UNDAMPED["count"]
+    # the undamped sections take the slots nearest the supply pins at the foot of each leg
+    kinds = [1] * UNDAMPED["count"] + [0] * DAMPED["count"]
     slots = []
     for k in range((inner - 6000) // SECTION):
         y = 4000 + k * SECTION
@@ -599,17 +603,28 @@ def main():
         cell.insert(db.CellInstArray(sections[kind].cell_index(), trans))
     cell.flatten(-1, True)
 
-    # ports
+    # ports; the first label of a net is its port in the resistance extraction, so m1's comes first
+    load_pin = (vdd_x[0][0], inner, vdd_x[1][1], height)
+    c.box("met4", *load_pin)
+    pins = [
+        ("m1", "VSS", "met3", (dl, 0, dr, 3000), (dl, 0, dr, south[3])),
+        ("rf_ground", "VSS", "met3", (vss1[0], 0, vss1[0] + 3000, 3000), (vss1[0], 0, vss1[0] + 3000, strap_top)),
+        ("m2", "VSS", "met3", (m2.x, 0, m2.right, 3000), (m2.x, 0, m2.right, m2_tap[3])),
+        ("ring_west", "VSS", "met3", (0, 0, RING_VSS, 3000), (0, 0, RING_VSS, 3000)),
+        ("ring_east", "VSS", "met3", (width - RING_VSS, 0, width, 3000), (width - RING_VSS, 0, width, 3000)),
+        ("load", "VDD", "met4", (load_pin[0], height - 3000, load_pin[2], height), load_pin),
+        ("ring_west", "VDD", "met4", (RING_DEPTH - RING_VDD, 0, RING_DEPTH, 3000),
+         (RING_DEPTH - RING_VDD, 0, RING_DEPTH, 3000)),
+        ("ring_east", "VDD", "met4", (width - RING_DEPTH, 0, width - RING_DEPTH + RING_VDD, 3000),
+         (width - RING_DEPTH, 0, width - RING_DEPTH + RING_VDD, 3000)),
+        ("tank", "VDD", "met3", (c2.plate[0], 0, c2.plate[2], 3000), (c2.plate[0], 0, c2.plate[2], c2.plate[1])),
+        ("g1", "g1", None, None, g1),
+        ("g2", "g2", None, None, (cc2.plate[2] - 200, m2.low_edge, m2.left_join[2], m2.high_edge)),
+    ]
+    for piece, net, layer, box, _ in pins:
+        if layer:
+            c.pin(net, layer, *box)
     c.pin("RFIN", "met4", x0 + 140, 0, x0 + 4140, cin.top[1] + 1000)
-    c.box("met4", x0 + 140, 0, x0 + 4140, cin.top[1] + 1000)
-    c.pin("VSS", "met3", vss1[0], 0, vss1[0] + 3000, 3000)
-    c.pin("VSS", "met3", dl, 0, dr, 3000)
-    c.pin("VSS", "met3", m2.x, 0, m2.right, 3000)
-    for x in (0, width - RING_VSS):
-        c.pin("VSS", "met3", x, 0, x + RING_VSS, 3000)
-    for x in (RING_DEPTH - RING_VDD, width - RING_DEPTH):
-        c.pin("VDD", "met4", x, 0, x + RING_VDD, 3000)
-    c.pin("VDD", "met3", c2.plate[0], 0, c2.plate[2], 3000)
     c.pin("TANK", "met4", tank_pin[0], 0, tank_pin[2], 3000)
     c.pin("MIX", "met3", cc.plate[0], 0, cc.plate[2], 3000)
     c.pin("VBP", "met3", vbp[0], core_top - 3000, vbp[2], core_top - 1500)
@@ -619,7 +634,12 @@ def main():
     out = ROOT / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     layout.write(str(out / "lna_core.gds"))
-    return c
+
+    # pieces for the path resistances: the metal under each supply pin, and the gate sheets
+    with open(out / "lna_core.pieces", "w") as pieces:
+        pieces.write("# generated by layout/lna_core.py: piece net x1 y1 x2 y2, in um\n")
+        for piece, net, _, _, box in pins:
+            pieces.write("%s %s %s\n" % (piece, net, " ".join("%.3f" % (v / UM) for v in box)))
 
 
 if __name__ == "__main__":
