@@ -22,7 +22,8 @@ def sparameter_deck(env, code, half):
             + "vport2 mix 0 dc 0 ac 0 portnum 2 z0 50\n"
             + ".control\n"
             + "set num_threads=1\n"
-            + "sp lin 61 2.3e9 2.6e9\n"
+            # 5 MHz steps on the band's grid, wide enough to hold the tank's peak at every corner
+            + "sp lin 181 2.0e9 2.9e9\n"
             + "let Rbase = 50\n"
             + "wrs2p rf.s2p\n"
             + ".endc\n.end\n")
@@ -67,10 +68,14 @@ def body(env):
         network = twoport.read(env["dir"] / "rf.s2p")
         gain = twoport.voltage_gain_db(network, CENTRE)
         match = twoport.input_match_db(network, *BAND)
+        band_gain = twoport.band_gain_db(network, *BAND)
+        peak = twoport.peak_gain_frequency(network)
+        admittance = twoport.input_admittance(network, CENTRE)
         figure = noise.noise_figure_db(total, source)
     except MeasureError as error:
         raise sim.BenchError(str(error))
-    sim.report(gain_db=gain, s11_db=match, nf_db=figure, code=code)
+    sim.report(gain_db=gain, s11_db=match, nf_db=figure, code=code, gain_band_db=band_gain,
+               peak_ghz=peak / 1e9, input_g_ms=admittance.real * 1e3, input_b_ms=admittance.imag * 1e3)
 
 
 if __name__ == "__main__":

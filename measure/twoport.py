@@ -111,6 +111,47 @@ def voltage_gain_db(network, frequency):
     return float(20 * np.log10(gain))
 
 
+def input_admittance(network, frequency):
+    """Input admittance in siemens at FREQUENCY, port 2 open."""
+    y = _admittance_at(network, frequency)
+    return complex(_open_input_admittance(y[0, 0], y[0, 1], y[1, 0], y[1, 1]))
+
+
+def _gains_db(network, index):
+    y = network.y[index]
+    if np.any(y[:, 1, 1] == 0):
+        raise MeasureError("y22 is zero, so port 2 open is undefined")
+    gain = np.abs(-y[:, 1, 0] / y[:, 1, 1])
+    if np.any(gain == 0):
+        raise MeasureError("no transmission at some point")
+    return 20 * np.log10(gain)
+
+
+def band_gain_db(network, start, stop):
+    """Lowest voltage gain in dB from START to STOP, port 2 open."""
+    return float(np.min(_gains_db(network, _in_band(network, start, stop))))
+
+
+def peak_gain_frequency(network):
+    """Frequency of the highest voltage gain, refined by a parabola through the three
+    points around it; the peak must lie inside the file's points on an even grid."""
+    _finite(network)
+    frequency = network.f
+    if len(frequency) < 3:
+        raise MeasureError("a peak needs at least 3 points, the file has %d" % len(frequency))
+    gains = _gains_db(network, np.arange(len(frequency)))
+    top = int(np.argmax(gains))
+    if top == 0 or top == len(frequency) - 1:
+        raise MeasureError("the gain peaks at the file's edge (%g Hz), not inside it" % frequency[top])
+    below, here, above = gains[top - 1:top + 2]
+    step = frequency[top + 1] - frequency[top]
+    if abs(step - (frequency[top] - frequency[top - 1])) > RELATIVE_TOLERANCE * frequency[top]:
+        raise MeasureError("uneven frequency steps around the peak at %g Hz" % frequency[top])
+    curvature = below - 2 * here + above
+    offset = 0.5 * (below - above) / curvature if curvature < 0 else 0.0
+    return float(frequency[top] + offset * step)
+
+
 def stability(network, start, stop):
     """(k_min, delta_max): Rollett K and |delta| over START to STOP at 50 ohm."""
     index = _in_band(network, start, stop)

@@ -319,6 +319,103 @@ def test_band_limits_the_worst():
     assert twoport.stability(network, *inner)[1] == pytest.approx(0.09, rel=1e-9)
 
 
+# input admittance, port 2 open
+
+@pytest.mark.parametrize("name, swapped", [("rc.s2p", False), ("rc_swapped.s2p", True)])
+def test_rc_input_admittance(name, swapped):
+    network = twoport.read(CASES / name)
+    capacitor = 2j * np.pi * CENTRE * SHUNT_FARADS
+    if swapped:
+        expected = capacitor + 1 / (SERIES_OHMS + SHUNT_OHMS)
+    else:
+        expected = 1 / SHUNT_OHMS + 1 / (SERIES_OHMS + 1 / capacitor)
+    admittance = twoport.input_admittance(network, CENTRE)
+    assert admittance.real == pytest.approx(expected.real, rel=1e-4)
+    assert admittance.imag == pytest.approx(expected.imag, rel=1e-4)
+    assert admittance.imag > 0
+
+
+def test_input_admittance_refuses_bad_input():
+    network = twoport.read(CASES / "rc.s2p")
+    with pytest.raises(MeasureError, match="outside"):
+        twoport.input_admittance(network, 3e9)
+    network.s[4, 0, 0] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        twoport.input_admittance(network, CENTRE)
+
+
+# tuned amplifier: gm into a parallel tank, unilateral
+
+TANK_GM = 0.05
+TANK_OHMS = 400.0
+TANK_FARADS = 1e-12
+SWEEP = np.linspace(2.30e9, 2.60e9, 61)
+
+
+def tank_amplifier(centre, frequency=SWEEP):
+    inductance = 1 / ((2 * np.pi * centre) ** 2 * TANK_FARADS)
+    omega = 2 * np.pi * frequency
+    y = np.zeros((len(frequency), 2, 2), dtype=complex)
+    y[:, 0, 0] = 0.02
+    y[:, 0, 1] = -1e-4
+    y[:, 1, 0] = TANK_GM
+    y[:, 1, 1] = 1 / TANK_OHMS + 1j * (omega * TANK_FARADS - 1 / (omega * inductance))
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                        s=skrf.network.y2s(y, z0=50), z0=50)
+
+
+def tank_gain_db(centre, frequency):
+    inductance = 1 / ((2 * np.pi * centre) ** 2 * TANK_FARADS)
+    omega = 2 * np.pi * frequency
+    load = 1 / TANK_OHMS + 1j * (omega * TANK_FARADS - 1 / (omega * inductance))
+    return 20 * np.log10(TANK_GM / abs(load))
+
+
+# peaks either side of a grid point, so a wrong sign or scale of the refinement misses
+@pytest.mark.parametrize("centre", [2.4437e9, 2.4368e9])
+def test_peak_gain_frequency(centre):
+    assert twoport.peak_gain_frequency(tank_amplifier(centre)) == pytest.approx(centre, abs=0.2e6)
+
+
+# the worst point is the upper band edge for a low tank and the lower edge for a high one
+@pytest.mark.parametrize("centre, edge", [(2.41e9, BAND[1]), (2.47e9, BAND[0])])
+def test_band_gain_is_the_lowest_in_band(centre, edge):
+    network = tank_amplifier(centre)
+    assert twoport.band_gain_db(network, *BAND) == pytest.approx(tank_gain_db(centre, edge), abs=1e-6)
+    assert twoport.band_gain_db(network, *BAND) < twoport.voltage_gain_db(network, CENTRE) - 0.1
+
+
+def test_band_gain_known_value():
+    network = tank_amplifier(2.44e9)
+    peak = 20 * np.log10(TANK_GM * TANK_OHMS)
+    assert twoport.voltage_gain_db(network, 2.44e9) == pytest.approx(peak, abs=1e-6)
+    assert twoport.band_gain_db(network, 2.44e9, 2.44e9) == pytest.approx(peak, abs=1e-6)
+
+
+def test_peak_at_the_sweep_edge_fails():
+    with pytest.raises(MeasureError, match="edge"):
+        twoport.peak_gain_frequency(tank_amplifier(2.8e9))
+    with pytest.raises(MeasureError, match="edge"):
+        twoport.peak_gain_frequency(tank_amplifier(2.1e9))
+
+
+def test_band_and_peak_refuse_bad_input():
+    network = tank_amplifier(2.44e9)
+    with pytest.raises(MeasureError, match="outside"):
+        twoport.band_gain_db(network, 2.20e9, 2.48e9)
+    with pytest.raises(MeasureError, match="reversed"):
+        twoport.band_gain_db(network, BAND[1], BAND[0])
+    with pytest.raises(MeasureError, match="at least 3 points"):
+        twoport.peak_gain_frequency(tank_amplifier(2.44e9, SWEEP[29:31]))
+    with pytest.raises(MeasureError, match="uneven"):
+        twoport.peak_gain_frequency(tank_amplifier(2.44e9, np.delete(SWEEP, 29)))
+    network.s[30, 1, 0] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        twoport.band_gain_db(network, *BAND)
+    with pytest.raises(MeasureError, match="non-finite"):
+        twoport.peak_gain_frequency(network)
+
+
 # noise figure
 
 def read_noise_case():
