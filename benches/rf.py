@@ -1,5 +1,6 @@
 """Gain, input match and noise figure at the calibrated code."""
 
+import re
 import sys
 
 from benches import calibrate, sim
@@ -46,6 +47,27 @@ def noise_deck(env, code, half, title="rf noise at the held code", analysis=NOIS
             + ".endc\n.end\n")
 
 
+# every source's output density too, for the shares of F - 1
+NOISE_SPLIT = NOISE_POINT + "setplot noise1\nprint all\n"
+
+# a device's own total, not its parts (channel, flicker, body resistances), with a resistor's head and
+# body summed
+DEVICE_TOTAL = re.compile(r"^\s*onoise[._](?:m|r)\.xtop\.xcore\.([a-z0-9_]+)\."
+                          r"(?:m[a-z0-9_]+|x0\.r(?:body|head)|r(?:body|head))\s*=\s*(\S+)\s*$")
+
+
+def shares(log, source):
+    """Each lna_core device's share of F - 1, from the output noise densities of NOISE_SPLIT."""
+    totals = {}
+    for line in log.lower().splitlines():
+        match = DEVICE_TOTAL.match(line)
+        if match:
+            totals[match.group(1)] = totals.get(match.group(1), 0.0) + float(match.group(2)) / source
+    if not totals:
+        raise sim.BenchError("no noise densities of lna_core's devices in the log")
+    return {"share_" + device: value for device, value in sorted(totals.items()) if value >= 1e-3}
+
+
 NOISE_CURVE = ("set wr_singlescale\n"
                "set numdgt=8\n"
                "noise v(mix) vnoise lin 31 2.3e9 2.6e9 1\n"
@@ -61,7 +83,8 @@ def body(env):
                 noise_deck(env, code, half, "rf noise against frequency at the held code", NOISE_CURVE))
 
     sim.run(env, "sparameters", sparameter_deck(env, code, half))
-    log = sim.run(env, "noise", noise_deck(env, code, half))
+    split = "--split" in sys.argv[1:]
+    log = sim.run(env, "noise", noise_deck(env, code, half, analysis=NOISE_SPLIT if split else NOISE_POINT))
     total, source = sim.need(sim.figures(log), "onoise_spectrum", "onoise_rsrc")
 
     try:
@@ -76,6 +99,10 @@ def body(env):
         raise sim.BenchError(str(error))
     sim.report(gain_db=gain, s11_db=match, nf_db=figure, code=code, gain_band_db=band_gain,
                peak_ghz=peak / 1e9, input_g_ms=admittance.real * 1e3, input_b_ms=admittance.imag * 1e3)
+    if split:
+        parts = shares(log, source)
+        sim.report(f_minus_1=(total - source) / source, rest=(total - source) / source - sum(parts.values()),
+                   **parts)
 
 
 if __name__ == "__main__":
