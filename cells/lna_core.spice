@@ -3,7 +3,7 @@
 * input stage
 xcin RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 3 x 3 units of 30 um, 16 pf: a larger cin adds more bottom plate on g1 than it saves in series reactance
 xm1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=0.15 nf=144 ad=73.08 as=74.09 pd=545.8 ps=553.3 $ 144 fingers of 3.5 um for about 1.2 ohm of gate, wide for gm/id near 12 at tt
-xcf G1 D1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 85 ff plus cgd1, sets g at ss_125_1v62 just above 18 ms
+xcf G1 D1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the kit's smallest mim, 2 ff beside cgd1; a larger one adds susceptance at g1 and lowers the stage gain, which cost nf and s11 on the drawn core
 xrb D1 G1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.8 $ about 350 ohm, body at least 0.51 long for the kit rules, cancels most of the input susceptance
 xcl D1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ token 8 ff, m2's gate through xcc2 is the rest of cl
 
@@ -16,7 +16,7 @@ xmpc D1 VBPC S1 VDD sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=64 ad=41.76 as=43.06
 xcc2 D1 G2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 2 x 2 units of 30 um, 7.2 pf, large against m2's gate so little of d1's swing is lost
 xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=64 ad=40.6 as=41.87 pd=298.6 ps=307.9 $ 32 copies of xm2b, 3.3 ma and gm/id near 13 at tt
 xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ near the vcas replica's density, isolates the tank from d1
-xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pf, tunes 2 nh with cdb3 and the mixer to 2.44 ghz
+xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 0.99 pf, tunes 2.6 nh with cdb3, the mixer and the wiring to about 2.46 ghz at tt, so the cap corners move the peak either side of the band
 xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 2 x 2 units of 20 um, 3.2 pf, about 1 db of loss into the mixer
 
 * stage 2 bias
