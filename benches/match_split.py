@@ -53,18 +53,21 @@ def deck(env, code, half):
             + "let b_ms = 1000 * imag(yin)\n"
             + "let g_rb_ms = 1000 * real(yrb)\n"
             + "let b_rb_ms = 1000 * imag(yrb)\n"
-            + "print g_ms b_ms g_rb_ms b_rb_ms rb_ohm\n"
+            + "let stage = v(xtop.xcore.d1) / v(xtop.xcore.g1)\n"
+            + "let stage_gain = mag(stage)\n"
+            + "let stage_deg = 180 / pi * cph(stage)\n"
+            + "print g_ms b_ms g_rb_ms b_rb_ms rb_ohm stage_gain stage_deg\n"
             + ".endc\n.end\n")
 
 
 def body(env):
     code, half = calibrate.setting(env)
     log = sim.run(env, "split", deck(env, code, half))
-    gm1, rb, g, b, g_rb, b_rb = sim.need(sim.figures(log), "gm1_ms", "rb_ohm", "g_ms", "b_ms",
-                                         "g_rb_ms", "b_rb_ms")
+    gm1, rb, g, b, g_rb, b_rb, gain, phase = sim.need(sim.figures(log), "gm1_ms", "rb_ohm", "g_ms", "b_ms",
+                                                      "g_rb_ms", "b_rb_ms", "stage_gain", "stage_deg")
     feedback = g - g_rb
     sim.report(code=code, gm1_ms=gm1, rb_ohm=rb, g_ms=g, b_ms=b, g_rb_ms=g_rb, b_rb_ms=b_rb,
-               g_feedback_ms=feedback, feedback_ratio=feedback / gm1)
+               g_feedback_ms=feedback, feedback_ratio=feedback / gm1, stage_gain=gain, stage_deg=phase)
 
 
 if __name__ == "__main__":
