@@ -32,4 +32,4 @@ The first row is the drawn design with its tank peaking at 2.515 GHz. Cf at 1 um
 | ff_125_1v62_low | 46 | 24.97 | -11.20 | 4.81 | 18.8 / 10.8 | |
 | tt_125_1v62 | 37 | 27.05 | -11.26 | 4.86 | 16.7 / 9.6 | |
 
-Supply power at tt_27_1v80 was 21.23 mW. A smaller Cf MIM improves NF and S11 together, because it takes susceptance off G1 and capacitance off D1, and Rb's feedback through the near 90-degree stage gain then cancels more of B. A longer Rb lowers NF by about 0.06 dB for each 0.2 um, but the conductance it gives falls with it, and at l 1.8 um S11 at ff_125_1v62_high passes -8.5 dB. The best point that holds S11 at -9 dB at the corners and -8.5 dB at the crossings gave 5.07 dB at ss_125_1v62, so NF was not closed on this drawing.
+Supply power at tt_27_1v80 was 21.23 mW. A smaller Cf MIM improves NF and S11 together, because it takes susceptance off G1 and capacitance off D1, and Rb's feedback through the near 90-degree stage gain then cancels more of B. A longer Rb lowers NF by about 0.06 dB for each 0.2 um, but the conductance it gives falls with it, and at l 1.8 um S11 at ff_125_1v62_high rises above -8.5 dB. The best point that holds S11 at -9 dB at the corners and -8.5 dB at the crossings gave 5.07 dB at ss_125_1v62, so NF was not closed on this drawing.
