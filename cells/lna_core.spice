@@ -4,7 +4,7 @@
 xcin RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 3 x 3 units of 30 um, 16 pf: a larger cin adds more bottom plate on g1 than it saves in series reactance
 xm1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=0.15 nf=144 ad=73.08 as=74.09 pd=545.8 ps=553.3 $ 144 fingers of 3.5 um for about 1.2 ohm of gate, wide for gm/id near 12 at tt
 xcf G1 D1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the kit's smallest mim, 2 ff; with cgd1 and the g1 to d1 wiring it gives about 7 ms of g, and a larger mim adds susceptance at g1 and lowers the stage gain, which costs nf and s11
-xrb D1 G1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.8 $ about 350 ohm at tt, body at least 0.51 long for the kit rules; through the stage gain near 115 degrees it gives about half of g and cancels most of the input susceptance
+xrb D1 G1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.2 $ about 395 ohm at tt, body at least 0.51 long for the kit rules; through the stage gain near 115 degrees it gives about half of g and cancels most of the input susceptance
 xcl D1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ token 8 ff, m2's gate through xcc2 is the rest of cl
 
 * load, 64 units of w 40 l 0.5, each with a w 4.5 l 0.15 cascode
@@ -14,16 +14,16 @@ xmpc D1 VBPC S1 VDD sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=64 ad=41.76 as=43.06
 
 * second stage, ac-coupled
 xcc2 D1 G2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 2 x 2 units of 30 um, 7.2 pf, large against m2's gate so little of d1's swing is lost
-xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=64 ad=40.6 as=41.87 pd=298.6 ps=307.9 $ 32 copies of xm2b, 3.3 ma and gm/id near 13 at tt
+xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=32 ad=20.3 as=21.66 pd=149.3 ps=158.7 $ 32 copies of xm2b at 3.3 ma; half the width that gm/id alone asks for, because its gate is most of cl and a smaller cl raises the stage-1 gain
 xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=40 ad=20.3 as=21.32 pd=151.6 ps=159.2 $ near the vcas replica's density, isolates the tank from d1
-xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 0.99 pf, tunes 2.6 nh with cdb3, the mixer and the wiring to about 2.46 ghz at tt, so the cap corners move the peak either side of the band
+xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ 1.0 pf, tunes 2.6 nh with cdb3, the mixer and the wiring to about 2.46 ghz at tt, so the cap corners move the peak either side of the band
 xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 2 x 2 units of 20 um, 3.2 pf, about 1 db of loss into the mixer
 
 * stage 2 bias
-* one load unit feeds a one-finger copy of m2, so i2 follows the held code at about 0.42 i1 and the gain tracks the calibration.
+* one load unit feeds xm2b, a one-finger copy of m2, so i2 follows the held code at about 0.42 i1 and the gain tracks the calibration.
 xmp2 FEED2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ one load unit
 xmp2c VB2 VBPC FEED2 VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one load cascode unit
-xm2b VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.538 pd=9.33 ps=18.66 $ one finger of m2
+xm2b VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.375 l=0.15 nf=1 ad=1.3125 as=1.3125 pd=9.35 ps=9.35 $ one finger of m2
 xrg2 G2 VB2 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, keeps the gate feed off d1
 xcb2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, holds the diode's noise off g2
 
