@@ -53,7 +53,7 @@ Project rows beyond the specification:
 | replica error at the code held after a 1 us ramp | within 6% | +1.98% | ss_125_1v62 | macro bench, CI | met |
 | gain, S11, NF over 5 mismatch samples at ff_m40_1v98 and ss_125_1v62 | as the specification's rows | 24.22 dB, -9.50 dB, 5.40 dB | ss_125_1v62 | rf bench, CI | NF missed, pending |
 | T0 against the typical crossing | within 0.5% | 0.001% | tt_27_1v80 | t0 bench, CI | met |
-| core alone: gain with bench-fed bias | at least 20 dB | 23.96 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
+| core alone: gain with bench-fed bias | at least 20 dB | 24.673 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
 | crossings: gain, S11, NF, replica error, held code | as the specification's rows, code 4 to 59 | 21.56 dB, -8.19 dB, 5.57 dB, +5.95%, 57 | ff_125_1v62_high, ss_125_1v62_low | rf and cal benches, CI | NF missed at four crossings, pending |
 
 signoff/lna_core.toml checks the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the extraction, and a planted layout fault (tests/faults/layout_d1_strap_short.patch) that LVS catches. signoff/bowcap.toml plants three more, each in a copy of the project: both mixer switches drawn 1 um wide, which the model's IIP3 row catches at ss_m40_1v62; the Rgm strips of gm_cal drawn at the kit's narrower width, which the gain row catches; and a one-cycle slip in the settling count of bowcap_cal, which the logic bench catches.
