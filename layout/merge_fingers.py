@@ -1,10 +1,10 @@
 """Merges the fingers and MIM units that Magic extracts one by one into one device each.
 
 Magic gives every transistor finger and every MIM unit its own instance, which makes the
-extracted core about five times slower to simulate than its schematic. Devices that share all
-their nets, model and length are merged: widths, junction areas and perimeters add up and nf
-counts the fingers; MIM units keep their total area and perimeter. Wiring capacitances are kept
-as they are.
+extracted core about five times slower to simulate than its schematic. Fingers that share all
+their nets, model, length and width become one finger of their mean junction areas and
+perimeters, repeated by m; MIM units keep their total area and perimeter. Wiring capacitances
+are kept as they are.
 
 usage: merge_fingers.py EXTRACTED OUT
 """
@@ -26,6 +26,14 @@ def parameters(words):
     return values
 
 
+def flipped(values):
+    """A finger drawn with drain and source exchanged, in the first finger's orientation."""
+    swapped = OrderedDict(values)
+    for drain, source in (("ad", "as"), ("pd", "ps")):
+        swapped[drain], swapped[source] = values.get(source, 0.0), values.get(drain, 0.0)
+    return swapped
+
+
 def merge(lines):
     header, devices, rest = [], OrderedDict(), []
     for line in lines:
@@ -38,13 +46,16 @@ def merge(lines):
         values = parameters(words[model_at + 1:])
         if MOS.fullmatch(model):
             drain, gate, source, body = nets
-            key = (model, values["l"], gate, body, tuple(sorted((drain, source))))
+            key = (model, values["l"], values["w"] / values.get("nf", 1), gate, body,
+                   tuple(sorted((drain, source))))
         elif model == MIM:
             key = (model, tuple(nets))
         else:
             key = (words[0],)
         if key not in devices:
             devices[key] = {"nets": nets, "model": model, "parts": []}
+        if MOS.fullmatch(model) and nets[0] != devices[key]["nets"][0]:
+            values = flipped(values)
         devices[key]["parts"].append(values)
     if not devices:
         raise SystemExit("merge_fingers: no devices in the extracted netlist")
@@ -54,11 +65,14 @@ def merge(lines):
         parts, model = device["parts"], device["model"]
         nets = " ".join(device["nets"])
         if MOS.fullmatch(model):
-            total = {name: sum(p.get(name, 0.0) for p in parts) for name in ("w", "ad", "as", "pd", "ps")}
+            # one finger repeated by m, not w and nf: the kit's body resistors (rbodymod 1) and
+            # its corner shift of vth (a function of w) would otherwise see one wide device
             fingers = sum(int(p.get("nf", 1)) for p in parts)
-            out.append("X%d %s %s w=%.6g l=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g"
-                       % (index, nets, model, total["w"], parts[0]["l"], fingers,
-                          total["ad"], total["as"], total["pd"], total["ps"]))
+            mean = {name: sum(p.get(name, 0.0) for p in parts) / fingers
+                    for name in ("w", "ad", "as", "pd", "ps")}
+            out.append("X%d %s %s w=%.6g l=%.6g ad=%.6g as=%.6g pd=%.6g ps=%.6g m=%d mult=%d"
+                       % (index, nets, model, mean["w"], parts[0]["l"], mean["ad"], mean["as"],
+                          mean["pd"], mean["ps"], fingers, fingers))
         elif model == MIM:
             area = sum(p["w"] * p["l"] for p in parts)
             half_perimeter = sum(p["w"] + p["l"] for p in parts)
