@@ -13,7 +13,7 @@ XSIM := signoff sim signoff/crossings.toml
 
 .PHONY: all cosim curves flow logic-bench logic-reset model-params review-cal-samples review-iip3-levels review-schematic layout layout-plot extract extract-rc resistances run test deps pytest signoff pending lint clean plots record crossings \
 	review review-zin review-t0 review-comparator review-cpu review-midscale \
-	review-match-mismatch review-headroom review-crossing-samples
+	review-match-mismatch review-headroom review-crossing-samples review-rc
 
 all: cosim
 
@@ -68,6 +68,16 @@ extract-rc: layout
 resistances: extract-rc
 	python3 layout/path_resistance.py build/extracted/lna_core_rc.spice
 
+# the rf bench at tt_27_1v80 and ss_125_1v62 on the resistance extraction and on the merged
+# capacitance-only one, their differences against the budget, and the path resistances; both
+# extractions write build/extracted/lna_core.spice, so they run one after the other
+review-rc: cosim
+	$(MAKE) extract-rc
+	$(MAKE) extract
+	@mkdir -p $(RUNS) $(REVIEW)
+	@set -o pipefail; python3 layout/review_rc.py layout/review_rc.toml build/extracted/lna_core_rc.spice \
+		build/extracted/lna_core_merged.spice $(REVIEW)/rc | tee $(RUNS)/rc.txt
+
 # the macro bench at the typical corner
 run: cosim extract
 	$(SIM) macro --corner tt_27_1v80
@@ -94,7 +104,7 @@ test: deps pytest signoff pending
 
 # review runs, too long for CI; each writes its figures, failures too, under doc/runs, and
 # fails when a run fails
-review: review-zin review-t0 review-comparator review-cpu review-midscale review-match-mismatch review-headroom review-iip3-levels
+review: review-zin review-t0 review-comparator review-cpu review-midscale review-match-mismatch review-headroom review-iip3-levels review-rc
 
 review-%: SHELL := /bin/bash
 
