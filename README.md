@@ -69,7 +69,7 @@ Two commands do the whole set-up on a fresh machine:
 | `make run` | builds the logic for ngspice and runs the macro bench at tt_27_1v80 |
 | `make test` | what CI does: the tests, `signoff run` on each configuration in signoff/, and the pending list |
 
-`make layout` draws lna_core into build/gds and `make extract` extracts it and merges its fingers for simulation; the benches need the latter, and `make run` and `make test` call it. Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale`, `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80), `review-headroom` (vds - vdsat of every device that must be saturated), `crossings` (each block's shortest bench at the crossings) and `review-crossing-samples` (the calibration over 20 samples at each crossing). `make layout-plot` redraws doc/plots/layout.png. `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make model-params` runs the model bench at the four corners and keeps its parameter files in model/params, which the logic bench reads. `make logic-bench`, `make logic-reset` and `make flow` run the logic's checks by hand. `review-iip3-levels` sweeps the two-tone level, `review-schematic` runs the main benches on the schematic of lna_core, `review-cal-samples` calibrates 5 mismatch samples at each corner, and `make curves` runs the rf bench with a noise sweep. `make plots` redraws the datasheet's plots from those runs (it needs matplotlib).
+`make layout` draws lna_core into build/gds and `make extract` extracts it and merges its fingers for simulation; `make extract-rc` extracts it with the resistance of its wiring, and `make resistances` prints the path resistances of that extraction; the benches need the latter, and `make run` and `make test` call it. Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale`, `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80), `review-headroom` (vds - vdsat of every device that must be saturated), `review-rc` (the rf bench on the resistance extraction of lna_core against the capacitance-only one at tt_27_1v80 and ss_125_1v62, with the path resistances of its ground, gate feeds and tank return), `crossings` (each block's shortest bench at the crossings) and `review-crossing-samples` (the calibration over 20 samples at each crossing). `make layout-plot` redraws doc/plots/layout.png. `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make model-params` runs the model bench at the four corners and keeps its parameter files in model/params, which the logic bench reads. `make logic-bench`, `make logic-reset` and `make flow` run the logic's checks by hand. `review-iip3-levels` sweeps the two-tone level, `review-schematic` runs the main benches on the schematic of lna_core, `review-cal-samples` calibrates 5 mismatch samples at each corner, and `make curves` runs the rf bench with a noise sweep. `make plots` redraws the datasheet's plots from those runs (it needs matplotlib).
 
 ## Interface
 
