@@ -53,7 +53,7 @@ Project rows beyond the specification:
 | replica error at the code held after a 1 us ramp | within 6% | +1.98% | ss_125_1v62 | macro bench, CI | met |
 | gain, S11, NF over 5 mismatch samples at ff_m40_1v98 and ss_125_1v62 | as the specification's rows | 24.22 dB, -9.50 dB, 5.40 dB | ss_125_1v62 | rf bench, CI | NF missed, pending |
 | T0 against the typical crossing | within 0.5% | 0.001% | tt_27_1v80 | t0 bench, CI | met |
-| core alone: gain with bench-fed bias | at least 20 dB | 23.96 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
+| core alone: gain with bench-fed bias | at least 20 dB | 24.673 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
 | crossings: gain, S11, NF, replica error, held code | as the specification's rows, code 4 to 59 | 21.56 dB, -8.19 dB, 5.57 dB, +5.95%, 57 | ff_125_1v62_high, ss_125_1v62_low | rf and cal benches, CI | NF missed at four crossings, pending |
 
 signoff/lna_core.toml checks the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the extraction, and a planted layout fault (tests/faults/layout_d1_strap_short.patch) that LVS catches. signoff/bowcap.toml plants three more, each in a copy of the project: both mixer switches drawn 1 um wide, which the model's IIP3 row catches at ss_m40_1v62; the Rgm strips of gm_cal drawn at the kit's narrower width, which the gain row catches; and a one-cycle slip in the settling count of bowcap_cal, which the logic bench catches.
@@ -69,7 +69,7 @@ Two commands do the whole set-up on a fresh machine:
 | `make run` | builds the logic for ngspice and runs the macro bench at tt_27_1v80 |
 | `make test` | what CI does: the tests, `signoff run` on each configuration in signoff/, and the pending list |
 
-`make layout` draws lna_core into build/gds and `make extract` extracts it and merges its fingers for simulation; the benches need the latter, and `make run` and `make test` call it. Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale`, `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80), `review-headroom` (vds - vdsat of every device that must be saturated), `crossings` (each block's shortest bench at the crossings) and `review-crossing-samples` (the calibration over 20 samples at each crossing). `make layout-plot` redraws doc/plots/layout.png. `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make model-params` runs the model bench at the four corners and keeps its parameter files in model/params, which the logic bench reads. `make logic-bench`, `make logic-reset` and `make flow` run the logic's checks by hand. `review-iip3-levels` sweeps the two-tone level, `review-schematic` runs the main benches on the schematic of lna_core, `review-cal-samples` calibrates 5 mismatch samples at each corner, and `make curves` runs the rf bench with a noise sweep. `make plots` redraws the datasheet's plots from those runs (it needs matplotlib).
+`make layout` draws lna_core into build/gds and `make extract` extracts it and merges its fingers for simulation; `make extract-rc` extracts it with the resistance of its wiring, and `make resistances` prints the path resistances of that extraction; the benches need the latter, and `make run` and `make test` call it. Runs too long for CI are make targets that write their figures, failures too, under doc/runs, and fail when a run fails: `make review-zin`, `review-t0`, `review-comparator`, `review-cpu`, `review-midscale`, `review-match-mismatch` (the rf figures over 20 mismatch samples at tt_27_1v80), `review-headroom` (vds - vdsat of every device that must be saturated), `review-rc` (the rf bench on the resistance extraction of lna_core against the capacitance-only one at tt_27_1v80 and ss_125_1v62, with the path resistances of its ground, gate feeds and tank return), `crossings` (each block's shortest bench at the crossings) and `review-crossing-samples` (the calibration over 20 samples at each crossing). `make layout-plot` redraws doc/plots/layout.png. `make record` copies the tables of the last `signoff run` of each configuration into doc/runs. `make model-params` runs the model bench at the four corners and keeps its parameter files in model/params, which the logic bench reads. `make logic-bench`, `make logic-reset` and `make flow` run the logic's checks by hand. `review-iip3-levels` sweeps the two-tone level, `review-schematic` runs the main benches on the schematic of lna_core, `review-cal-samples` calibrates 5 mismatch samples at each corner, and `make curves` runs the rf bench with a noise sweep. `make plots` redraws the datasheet's plots from those runs (it needs matplotlib).
 
 ## Interface
 
