@@ -17,7 +17,7 @@ FEED_CASCODE = dict(finger=4500, length=150, fingers=1)
 M2 = dict(finger=4375, length=150, fingers=32)
 M2_RATIO = 32
 M3 = dict(finger=3500, length=150, fingers=40)
-RB = dict(width=2850, length=2200)
+RB = dict(width=2850, length=2400)
 RG2 = dict(width=350, length=20000)
 CIN = dict(unit=30000, columns=3, rows=3)
 CF = dict(unit=1000, columns=1, rows=1)

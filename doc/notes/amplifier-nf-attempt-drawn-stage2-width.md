@@ -17,4 +17,12 @@ M2's gate, seen through Cc2, is most of CL, so a narrower M2 at the same current
 
 At ss_125_1v62 with Rb at l 2.4 um, the stage gain rose from 3.86 to 4.54 and F - 1 fell from 2.05 to 1.97: M1 1.11, Rb 0.23, M2 0.28, the load 0.22 and its cascode 0.09 (rf_split and match_split). M2's share did not fall, because the narrower device loses gm at the same current about as fast as the gain rises, so the saving comes from Rb and from M1's factor. Narrowing M2 alone costs 0.06 dB and gives 2 mS of G, and the longest Rb that keeps S11 at -8.5 dB at the crossings and B under 12 mS is l 2.2 um, which gains 0.07 dB over the design it replaces.
 
-The design takes M2 at W 140 and Rb at l 2.2 um, and C2 at 22.5 um to keep the tank's peak at 2.46 GHz at tt_27_1v80 once drawn. On the drawing, before the finger merge was corrected, the rf bench gave NF 4.75 dB at ss_125_1v62 with S11 -10.55 dB. NF is not closed by this lever.
+The design takes M2 at W 140, and C2 at 22.5 um to keep the tank's peak at 2.46 GHz at tt_27_1v80 once drawn. Once the finger merge was corrected (layout-extraction-merge.md), S11 gained about 0.35 dB, and on the drawing with the corrected merge Rb was scanned again (`signoff sim` of rf at the four corners and the seven crossings):
+
+| Rb l (um) | NF at ss_125_1v62 (dB) | NF at ff_125_1v62_high (dB) | Worst S11, corners / crossings (dB) | Largest B (mS) |
+|---|---|---|---|---|
+| 2.2 | 4.67 | 4.89 | -11.03 / -8.97 | 11.1 |
+| 2.4 | 4.62 | 4.83 | -10.59 / -8.65 | 11.4 |
+| 2.6 | 4.57 | 4.78 | -10.20 / -8.37 | 11.8 |
+
+Rb is drawn at l 2.4 um, the longest that keeps S11 at -8.5 dB at the crossings. NF is not closed by this lever.
