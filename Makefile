@@ -79,7 +79,8 @@ review-rc: cosim
 	$(MAKE) extract
 	@mkdir -p $(RUNS) $(REVIEW)
 	@set -o pipefail; python3 layout/review_rc.py layout/review_rc.toml build/extracted/lna_core_rc.spice \
-		build/extracted/lna_core_merged.spice $(REVIEW)/rc | tee $(RUNS)/rc.txt
+		build/extracted/lna_core_rc.res.ext build/gds/lna_core.pieces build/extracted/lna_core_merged.spice \
+		$(REVIEW)/rc | tee $(RUNS)/rc.txt
 
 # the macro bench at the typical corner
 run: cosim extract

@@ -138,7 +138,17 @@ def parse(env, log):
 
 
 def setting(env):
-    """Code and HALF to hold: the reset state with --midscale, else the calibrated code."""
-    if "--midscale" in sys.argv[1:]:
+    """Code and HALF to hold: the reset state with --midscale, a code given with --code (review
+    runs that hold the code another netlist's calibration found), else the calibrated code."""
+    arguments = sys.argv[1:]
+    if "--midscale" in arguments:
         return MIDSCALE, 0
+    if "--code" in arguments:
+        try:
+            code = int(arguments[arguments.index("--code") + 1])
+        except (IndexError, ValueError):
+            raise sim.BenchError("--code needs a code from 0 to 63")
+        if not 0 <= code <= 63:
+            raise sim.BenchError("--code %d is outside 0 to 63" % code)
+        return code, 1
     return calibrate(env).code, 1

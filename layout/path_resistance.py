@@ -126,8 +126,9 @@ def terminals(spec, devices, nodes=None, places=None, pieces=None):
     return found
 
 
-def resistance(resistors, source, sink):
-    """Ohms between two node sets of one net, each set shorted."""
+def solve(resistors, source, sink):
+    """The resistor network of one net with SOURCE at 1 V and SINK at 0 V: its edges, the node
+    voltages by name and the current drawn from SOURCE."""
     nets = {net_of(node) for node in source | sink}
     if len(nets) != 1:
         raise PathError("the two ends lie on different nets: %s" % ", ".join(sorted(nets)))
@@ -162,7 +163,12 @@ def resistance(resistors, source, sink):
     current = (matrix @ voltage)[[index[n] for n in source]].sum()
     if current <= 1e-9:
         raise PathError("no resistive path on net %s" % net)
-    return 1.0 / current
+    return edges, {n: voltage[i] for n, i in index.items()}, current
+
+
+def resistance(resistors, source, sink):
+    """Ohms between two node sets of one net, each set shorted."""
+    return 1.0 / solve(resistors, source, sink)[2]
 
 
 def main(argv):
