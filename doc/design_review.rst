@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, in three independent passes by reading and hand calculation, each looking for one kind of failure (ordinary operation, limits and mode changes, and the budgets). Its findings (R1 to R9) gave revision 2 of the plan. S1 to S3 were found during the first build. The first build was then reviewed by measurement beyond CI: the crossings of the ranges, a headroom operating point at the slow corners, the schematic with the layout's parasitics estimated, an independent cross-check of the RF figures, a level sweep of the two-tone run, and mutants of the measurement code and the logic. That review gave revision 3 of the plan. Each finding below has its failing case, the fix, and the test or run that covers it with its result. Figures of R1 to R9 and S1 to S3 come from the first build's schematic with the real calibration logic, unless a row says otherwise; B1 to B9 and C1 to C5 give the present design, with lna_core extracted. CI is the ``signoff run signoff/bowcap.toml`` that ``make test`` starts; doc/runs holds the records of the make targets named.
+The plan was reviewed once before design work, in three independent passes by reading and hand calculation, each looking for one kind of failure (ordinary operation, limits and mode changes, and the budgets). Its findings (R1 to R9) gave revision 2 of the plan. S1 to S3 were found during the first build. The first build was then reviewed by measurement beyond CI: the crossings of the ranges, a headroom operating point at the slow corners, the schematic with the layout's parasitics estimated, an independent cross-check of the RF figures, a level sweep of the two-tone run, and mutants of the measurement code and the logic. That review gave revision 3 of the plan. Once lna_core was drawn and every bench simulated its extraction, the design was reviewed again by measurement beyond CI: an independent RF cross-check, two NF reach analyses on the extracted core, a resistance extraction of the core, the transistor two-tone at every corner and at lower levels, G at the held code over the corners and crossings, and a read of the model, the logic bench, the flow reports and the faults. That review gave D1 to D10 and revision 4 of the plan. D1 to D7 are fixed by a redraw of lna_core and a re-tune of the match on the drawn core, and their results are measured after both. D8 to D10 belong to the work that follows. Each finding below has its failing case, the fix, and the test or run that covers it with its result. Figures of R1 to R9 and S1 to S3 come from the first build's schematic with the real calibration logic, unless a row says otherwise; B1 to B9 and C1 to C5 give the present design, with lna_core extracted, and D1 to D10 give the figures of the review of the drawn core (its runs on the extracted core, with the resistance extraction where a row says so). CI is the ``signoff run signoff/bowcap.toml`` that ``make test`` starts; doc/runs holds the records of the make targets named.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks iip3
      - Gain held near 28 dB.
      - iip3_transistor row in CI; the model's iip3 row
-     - Transistor IIP3 -12.33 dBm at tt (slope runs at -38 and -41 dBm per tone gave -12.69 and -13.13 dBm). The model is not built yet, so the iip3 row is pending.
+     - Transistor IIP3 -12.33 dBm at tt in the first build (slope runs at -38 and -41 dBm per tone gave -12.69 and -13.13 dBm). On the extracted core the iip3_transistor row reads -6.55 dBm at tt (slope 2.50), and the iip3 row, judged on the real-number model at the held code, reads -10.30 dBm at worst (ss_125_1v62); both are met. D9 lists what the slow corners still risk.
    * - R8
      - A 20 pF decap resonates with the package near 1.1 GHz with Q up to 14.
      - risks stability
@@ -66,13 +66,13 @@ The plan was reviewed once before design work, in three independent passes by re
      - minor
      - Faults will aim at rf and stability; CPU time measured per bench.
      - ``make review-cpu``; the CI log
-     - CPU seconds of one run at tt: rf 33, stability 3, cal 31, power 31, twotone 66, macro 84 (its 1 us and 10 us ramps), startup 6. A whole signoff run: 52 CPU minutes, 7 minutes on 8 cores, about 41 CPU minutes of it the cal row (first build). With the extracted core, the crossings and the core's configuration, a whole ``bash .ci/run`` took 111 CPU minutes and 16 minutes on 8 cores; the one planted fault so far is the layout's, aimed at LVS.
+     - CPU seconds of one run at tt: rf 33, stability 3, cal 31, power 31, twotone 66, macro 84 (its 1 us and 10 us ramps), startup 6. A whole signoff run: 52 CPU minutes, 7 minutes on 8 cores, about 41 CPU minutes of it the cal row (first build). With the extracted core, the crossings and the core's configuration, a whole ``bash .ci/run`` took 111 CPU minutes and 16 minutes on 8 cores. Four faults are planted: the layout's, aimed at LVS, and three aimed at short rows (the mixer switches at 1 um, caught by the model's iip3 row at ss_m40_1v62; the Rgm strips at the kit's narrower width, caught by the gain row; a one-cycle slip in the settling count of bowcap_cal, caught by the logic bench).
    * - S1
      - gain, S11 and NF are judged on the schematic core, never on the extracted one.
      - risks gain, s11, nf
      - lna_core is drawn; every bench of signoff/bowcap.toml and signoff/crossings.toml simulates its extraction, and signoff/lna_core.toml (kind analog) holds DRC, LVS, the extraction and the core's own gain row.
      - gain, s11 and nf rows in CI; signoff/lna_core.toml in CI
-     - See B1. The core's gain with bench-fed bias is 23.96 to 26.54 dB at tt_27_1v80, ss_125_1v62 and ff_m40_1v98.
+     - See B1. The core's gain with bench-fed bias is 24.67 to 26.96 dB at tt_27_1v80, ss_125_1v62 and ff_m40_1v98 (doc/runs/lna_core.table.md).
    * - S2
      - S11 read from the file sees an extra 50 ohm on MIX and hides feedback through S12.
      - risks s11
@@ -162,10 +162,70 @@ The plan was reviewed once before design work, in three independent passes by re
      - blocks nf (a false pass)
      - Gate strapped at both ends of M1 and a met3 source overlay; the resistance's share is estimated by hand and by a schematic run, and stated beside the extracted NF.
      - rf bench on the schematic with and without the estimates at ss_125_1v62 (doc/notes/layout-core-resistance.md)
-     - 0.13 dB by the schematic run (1.18 ohm of gate and 0.2 ohm of source), against 0.1 dB budgeted.
+     - 0.13 dB by the schematic run (1.18 ohm of gate and 0.2 ohm of source), against 0.1 dB budgeted. The resistance review run (D1, D2, D5) replaces this estimate.
    * - C5
      - 20 samples at seven crossings add 140 calibration transients to CI.
      - risks the CI time
      - One nominal run a crossing in CI; ``make review-crossing-samples`` records the 20 samples; calibration transients halt once HALF is high (doc/notes/calibration-halt-at-half.md).
      - CI time
      - Two whole runs of ``bash .ci/run`` on clean clones: 16 minutes and 111 CPU minutes, then 21 minutes and 147 CPU minutes for the same design. The crossings' rf rows were then kept to ff_125_1v62 and the calibration transient loosened to reltol 1e-3 with the same codes in 12 paired runs (doc/notes/calibration-transient-tolerance.md). With the model, logic and flow benches and three more faults added, runs on clean clones of commits 32eaa4b and a9d9c4b took 13.5 minutes and 87 CPU minutes, then 15 minutes and 100 CPU minutes, with nothing else running.
+   * - D1
+     - Every source of M1, M2, the stage-2 bias diode and CL returns through one 2 um met2 bus, 164 um to the VSS label, which the capacitance-only extraction hides. A resistance extraction gives 18.6 ohm to M1's sources and 25.9 ohm to M2's; with 10.3 ohm under a shared source node, gain at ss_125_1v62 fell from 24.63 to 17.39 dB and NF rose from 5.33 to 7.30 dB at midscale, and the sources sat at 93 mV, which the replica in gm_cal does not see.
+     - blocks gain and nf in silicon
+     - M1's source strap wide on met2 and met3 straight to a VSS pin on the nearest edge; stage 2, the diode and CL on a strap of their own joined only at the pin; an RF ground pin beside RFIN.
+     - ``make review-rc`` (doc/runs/rc.txt): path resistances and the rf bench on the resistance extraction against the capacitance-only one, tt_27_1v80 and ss_125_1v62
+     - Open until the redraw. On the present drawing the VSS pin is 18.53 ohm from M1's sources and 25.82 ohm from M2's, and both paths carry part of their current through the bottom-plate nodes of CL and the stage-two bias capacitor. With lna_core from the resistance extraction, the rf bench's .sp and .noise decks at the codes held on the capacitance-only extraction give 18.5 dB less gain and 5.2 dB more NF at tt_27_1v80, and 18.0 dB less gain and 5.3 dB more NF at ss_125_1v62 (doc/notes/layout-core-resistance.md), far outside the budget of 0.5 dB and 0.15 dB.
+   * - D2
+     - G1 runs from Cin to M1 on a 1 um met2 line for 65 um (17.3 ohm from Cin to the gates by resistance extraction), with the Cf tap near Cin and Rb near M1, so most of it sits in series with the gate inside the loop. M1's own gate resistance is 1.56 to 1.76 ohm, not 1.18 ohm, and the 0.13 dB share of C4 left the line out. Modelled as drawn, NF at ss_125_1v62 is 6.09 dB against 5.33 dB.
+     - blocks nf
+     - Cin against M1's gate strap, G1 wide on met3.
+     - ``make review-rc``
+     - Open until the redraw. On the present drawing Cin's bottom plate is 19.61 ohm from M1's gates, a path that starts on a MIM's bottom plate, which Magic's resistance extraction overstates.
+   * - D3
+     - G1 carries 246 fF to ground (Cin's met3 plate 123 to 144 fF, drain and source strips crossing the 3 um met1 gate bars about 38 fF each side, the bars to substrate 21 fF, the line 15 fF) and 51 fF to D1, 60% more than the drawn Cf MIM. Alone they cost 0.34 and 0.16 dB of NF at ss_125_1v62.
+     - blocks nf, costs s11
+     - Gate bars 0.6 to 1 um wide, drains taken up through vias over the diffusion, so that no met2 crosses a gate bar.
+     - gain, s11 and nf rows in CI on the extraction
+     - Open until the redraw.
+   * - D4
+     - The match was never re-tuned on the drawn core. Without the Cf MIM and with Rb at l 2.7 um, one code higher, NF at ss_125_1v62 was 4.72 dB with S11 -8.31 dB; a 2 um MIM with Rb at l 2.2 um gave 4.92 dB with S11 -9.00 dB or better at the corners but -7.75 dB at ff_125_1v62 with high res. The three attempts behind "out of reach" (B3) were schematic runs on earlier sizings.
+     - the nf row is not shown out of reach
+     - The match re-tuned on the drawn core with the Cf MIM kept, at any size the kit allows; G's split between the capacitive feedback and Rb stated at each corner; three recorded attempts on the drawn core before the row can be called out of reach.
+     - nf row in CI; the attempt notes in doc/notes
+     - Open until the re-tune. The nf row stays in signoff/pending with the B3 figures.
+   * - D5
+     - M2's gate path is 42.8 ohm (32 fingers of 8.75 um fed from one end, a 0.3 um met1 riser); with it NF at ss_125_1v62 rose by up to 0.44 dB.
+     - costs nf
+     - Shorter fingers contacted at both ends, a wide riser.
+     - ``make review-rc``
+     - Open until the redraw. On the present drawing Cc2's bottom plate is 66.24 ohm from M2's gates, a path that starts on a MIM's bottom plate.
+   * - D6
+     - C2's supply plate reaches VDD through a 2 um met3 trunk of 4.45 ohm against C2's 46.6 ohm of reactance, and with that resistance the gain at ss_125_1v62 reads 19.71 dB. The tank peaks at 2.515 GHz at tt, 2.400 GHz at ss_125_1v62 and 2.660 GHz at ff_m40_1v98.
+     - costs gain, risks the gain row
+     - A VDD pin for the inductor beside TANK, C2's plate on a wide stack, the tank centred at tt (about 2.12 nH gained 0.86 dB at 2.44 GHz).
+     - gain row in CI; a project row for the lowest gain from 2.40 to 2.48 GHz; ``make review-rc``
+     - Open until the redraw and the re-tune. On the present drawing C2's supply plate is 4.452 ohm from the VDD pin, a path that starts on a MIM's bottom plate.
+   * - D7
+     - The calibration holds gm(Mr) Rgm, and Rb is poly too, so G follows the resistor's corner and temperature: 16.2 to 24.1 mS at the held codes over the corners and crossings. B is 12.5 to 14.5 mS at all seven points against 12 mS, and S11 at ff_125_1v62 with high res is -8.19 dB. A fixed code 32 gave the same S11 as the calibration at the three points tried.
+     - risks s11 at the crossings
+     - B at most 12 mS at every corner and crossing on the extracted core; the datasheet says what the calibration holds.
+     - s11 rows in CI; crossing_s11 row of signoff/crossings.toml
+     - Open until the re-tune. The datasheet states that the calibration holds gm(Mr) Rgm.
+   * - D8
+     - The I to 2I step samples Mr at inversion levels that differ by corner, so T0 drifts 5.5% at the crossings whatever the constant: the extreme crossings are 0.7287 (ff_125_1v62 high) and 0.8145 (ss_125_1v62 low), and T0 is already their midpoint.
+     - risks cal_accuracy at the crossings
+     - A smaller step (a step of kI moves T0 by about k s / 2, s the slope of ln gm against ln I) with the preamplifier and comparator offset budget scaled to it.
+     - cal rows; ``make review-crossing-samples`` within 6% over 20 samples
+     - Open, for the work that follows. The 20-sample crossing record stays in signoff/pending (B5).
+   * - D9
+     - The transistor IIP3 misses -15 dBm at the slow corners below -51 dBm a tone (-15.18 dBm at -51 dBm and -16.92 dBm at -55 dBm at ss_125_1v62), and the model's IIP3 error against the transistors at -35 dBm changes sign across the corners (+4.0, -1.0, +0.85 and -6.7 dB at tt, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98).
+     - risks iip3
+     - A transistor two-tone row at every corner at a stated level, the level sweep recorded at the slow corners, the switch fitted with its v|v| term at the tone level, second-order interaction in the model, and the model compared with the transistors at every corner.
+     - those rows
+     - Open, for the work that follows.
+   * - D10
+     - model_gain compares the model with the transistors only at codes 0, 16, 32, 48 and 63 with HALF low, where the model's tables are exact. At the held code with HALF high the difference is -0.22, -0.21, -0.46 and -0.05 dB.
+     - risks model_gain
+     - The held code and codes between the table points in the row.
+     - model_gain row
+     - Open, for the work that follows.
