@@ -137,17 +137,30 @@ class Mos:
     Every diffusion strip goes up to met2 over the diffusion; the even strips reach a met3 band over
     the lower half of the row and the odd ones a band over the upper half (swapped when flipped), so
     no strip crosses a gate bar. The bars are poly with two contacts a finger, li, and met1 and met2
-    1 um wide, joined at both ends of the row; the riser end also goes up to met3.
+    1 um wide, joined at both ends of the row; the riser end also goes up to met3. With wide set,
+    the strips of the lower band are drawn wide enough for two columns of contacts.
     """
 
-    END, INNER, GAP, BAR, METAL, REACH, JOIN = 300, 290, 160, 670, 1000, 500, 1500
+    END, INNER, WIDE, GAP, BAR, METAL, REACH, JOIN = 300, 290, 630, 160, 670, 1000, 500, 1500
 
     def __init__(self, canvas, kind, finger, length, fingers, x, y, flip=False, riser="left",
-                 dummies=False):
+                 dummies=False, wide=False):
         self.c, self.kind = canvas, kind
         self.finger, self.length, self.fingers = finger, length, fingers
         self.x, self.y, self.flip, self.riser_side = x, y, flip, riser
-        self.width = 2 * self.END + fingers * length + (fingers - 1) * self.INNER
+        self.wide = wide
+        self.strips, self.gates = [], []
+        position = x
+        for j in range(fingers + 1):
+            size = self.END if j in (0, fingers) else self.INNER
+            if wide and self.lower(j):
+                size = self.WIDE
+            self.strips.append((position, position + size))
+            position += size
+            if j < fingers:
+                self.gates.append(position)
+                position += length
+        self.width = position - x
         self.right = x + self.width
         self.top = y + finger
         self.low_edge = y - 310 - self.METAL
@@ -160,15 +173,14 @@ class Mos:
         if dummies:
             self.draw_dummies()
 
+    def lower(self, j):
+        return (j % 2 == 0) != self.flip
+
     def gate_x(self, i):
-        return self.x + self.END + i * (self.length + self.INNER)
+        return self.gates[i]
 
     def strip_x(self, j):
-        if j == 0:
-            return self.x + self.END // 2
-        if j == self.fingers:
-            return self.right - self.END // 2
-        return self.gate_x(j - 1) + self.length + self.INNER // 2
+        return (self.strips[j][0] + self.strips[j][1]) // 2
 
     def draw_gates(self):
         c, y, top = self.c, self.y, self.top
@@ -206,17 +218,28 @@ class Mos:
         low = max(min(y0 - 60, snap(y + w / 2) - 160), y - 15)
         high = min(max(y0 + span + 60, snap(y + w / 2) + 160), self.top + 15)
         mid = snap(y + w / 2)
-        self.low_band = (self.x - 30, low, self.right + 30, mid - 260)
-        self.high_band = (self.x - 30, mid + 260, self.right + 30, high)
+        margin = 80 if self.wide else 30
+        self.low_band = (self.x - margin, low, self.right + margin, mid - 260)
+        self.high_band = (self.x - margin, mid + 260, self.right + margin, high)
         for band in (self.low_band, self.high_band):
             c.box("met3", *band)
         for j in range(self.fingers + 1):
             cx = self.strip_x(j)
+            band = self.low_band if self.lower(j) else self.high_band
+            if self.wide and self.lower(j):
+                # two columns of cuts at every level
+                c.box("li", cx - 265, y0 - 80, cx + 265, y0 + span + 80)
+                c.cuts("licon", cx - 255, y0, cx + 255, y0 + span)
+                c.cuts("mcon", cx - 265, y0, cx + 265, y0 + span)
+                c.box("met1", cx - 300, low, cx + 300, high)
+                c.box("met2", cx - 345, band[1], cx + 345, band[3])
+                c.cuts("via", cx - 235, band[1] + 85, cx + 235, band[3] - 85)
+                c.cuts("via2", cx - 300, band[1] + 85, cx + 300, band[3] - 85)
+                continue
             c.box("li", cx - 85, y0 - 80, cx + 85, y0 + span + 80)
             c.cuts("licon", cx - 85, y0, cx + 85, y0 + span)
             c.cuts("mcon", cx - 85, y0, cx + 85, y0 + span)
             c.box("met1", cx - 130, low, cx + 130, high)
-            band = self.low_band if (j % 2 == 0) != self.flip else self.high_band
             c.box("met2", cx - 140, band[1], cx + 140, band[3])
             c.cuts("via", cx - 75, band[1] + 85, cx + 75, band[3] - 85)
             c.cuts("via2", cx - 100, band[1] + 85, cx + 100, band[3] - 85)
@@ -474,7 +497,7 @@ def main():
 
     # m2 right of cc2, gate riser on cc2's plate, its own tap and vss strap
     x2 = cc2.plate[2] + 3000 + Mos.REACH + Mos.JOIN
-    m2 = Mos(c, "n", x=x2, y=y0, riser="left", **M2)
+    m2 = Mos(c, "n", x=x2, y=y0, riser="left", wide=True, **M2)
     c.box("met3", cc2.plate[2] - 200, m2.low_edge, m2.left_join[2], m2.high_edge)
     m2_tap = m2.body(m2.left_join[0], m2.right_join[2], "below")
     c.box("met3", m2.x - 30, m2_tap[1], m2.right + 30, m2.low_band[3])
@@ -523,14 +546,18 @@ def main():
     c.vias("met3", *m3.high_band)
     tank = (m3_x - 30, vb2[3] + 1500, 0, vb2[3] + 6500)
     c.box("met4", m3_x - 30, m3.high_band[1], m3.right + 30, tank[3])
-    tank_pin = (cb2.plate[2] + 1000, 0, cb2.plate[2] + 6000, tank[3])
-    c2 = Mim(c, x=tank_pin[2] + 1000, y=strap_top + 2000, **C2)
+    c2 = Mim(c, x=cb2.plate[2] + 2000 + 140, y=strap_top + 2000, **C2)
     cc = Mim(c, x=c2.plate[2] + 2000 + 140, y=strap_top + 2000, **CC)
     tank = (tank[0], tank[1], cc.top[2], tank[3])
     c.box("met4", *tank)
     for cap in (c2, cc):
         c.box("met4", cap.top[0], cap.top[3], cap.top[2], tank[3])
         c.stack("met2", "met3", cap.plate[0], 0, cap.plate[2], cap.plate[1])
+
+    # the inductor's loop: TANK on met4 straight down from c2's top plate, beside the tank's vdd pin
+    # on c2's bottom plate, so the tank current stays off the band
+    split = snap((c2.top[0] + c2.top[2]) / 2)
+    tank_pin = (c2.top[0], 0, split - 500, c2.top[1])
     c.box("met4", *tank_pin)
 
     # vcas bypass over m3, its plate on the vss column, its top plate down to m3's riser
@@ -581,11 +608,13 @@ def main():
     for sheet in vdd_sheets:
         for x1, x2 in vdd_x:
             c.vias("met3", x1, sheet[1], x2, sheet[3])
+    # each leg of the ring is a supply piece of its own, so that its sections return through the
+    # pins at its foot; the top row returns through the west leg's vss and the load's vdd
     c.box("met3", 0, 0, RING_VSS, height)
     c.box("met3", width - RING_VSS, 0, width, height)
-    c.box("met3", 0, height - RING_VSS, width, height)
-    c.box("met4", RING_DEPTH - RING_VDD, 0, RING_DEPTH, inner + RING_VDD)
-    c.box("met4", width - RING_DEPTH, 0, width - RING_DEPTH + RING_VDD, inner + RING_VDD)
+    c.box("met3", 0, height - RING_VSS, width - RING_VSS - 1500, height)
+    c.box("met4", RING_DEPTH - RING_VDD, 0, RING_DEPTH, inner - 1500)
+    c.box("met4", width - RING_DEPTH, 0, width - RING_DEPTH + RING_VDD, inner - 1500)
     c.box("met4", RING_VSS + 1500, inner, width - RING_VSS - 1500, inner + RING_VDD)
     sections = [decap_cell(layout, DAMPED, True), decap_cell(layout, UNDAMPED, False)]
     # the undamped sections take the slots nearest the supply pins at the foot of each leg
@@ -617,7 +646,7 @@ def main():
          (RING_DEPTH - RING_VDD, 0, RING_DEPTH, 3000)),
         ("ring_east", "VDD", "met4", (width - RING_DEPTH, 0, width - RING_DEPTH + RING_VDD, 3000),
          (width - RING_DEPTH, 0, width - RING_DEPTH + RING_VDD, 3000)),
-        ("tank", "VDD", "met3", (c2.plate[0], 0, c2.plate[2], 3000), (c2.plate[0], 0, c2.plate[2], c2.plate[1])),
+        ("tank", "VDD", "met3", (split + 500, 0, c2.plate[2], 3000), (c2.plate[0], 0, c2.plate[2], c2.plate[1])),
         ("g1", "g1", None, None, g1),
         ("g2", "g2", None, None, (cc2.plate[2] - 200, m2.low_edge, m2.left_join[2], m2.high_edge)),
     ]
