@@ -20,26 +20,28 @@ Because the match rests on gm1, a start-up calibration holds it. A 6-bit current
 
 ## Results
 
-lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction, so gain, S11 and NF below are figures of the extracted core, with the other blocks as schematics. signoff labels such rows "on the schematic" because its configuration is of kind models. The extraction is capacitance only, fingers and MIM units merged (doc/notes/layout-extraction-merge.md). Figures come from `signoff run signoff/bowcap.toml` over tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, and `signoff run signoff/crossings.toml` over seven crossings of the ranges, both in `bash .ci/run` on a clean clone of commit 7c57a61; `make record` copied their tables to doc/runs (bowcap.table.md, crossings.table.md, lna_core.table.md). doc/datasheet.md has every corner. That whole CI run took 13.9 minutes on 8 cores and 88 CPU minutes (5186 s user and 111 s system by /usr/bin/time); earlier runs of commits 32eaa4b and a9d9c4b took 13.5 minutes and 87 CPU minutes, and 15 minutes and 100 CPU minutes, all with nothing else running; the calibration transient runs at a relative tolerance of 1e-3 (doc/notes/calibration-transient-tolerance.md), and the crossings' rf rows run at ff_125_1v62 only.
+lna_core is drawn (layout/lna_core.py) and every bench simulates its extraction, so gain, S11 and NF below are figures of the extracted core, with the other blocks as schematics. signoff labels such rows "on the schematic" because its configuration is of kind models. The extraction is capacitance only, each finger and MIM unit merged into one device repeated by m (doc/notes/layout-extraction-merge.md). Figures come from `signoff run signoff/bowcap.toml` over tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, and `signoff run signoff/crossings.toml` over seven crossings of the ranges, both in `bash .ci/run` on a clean clone of commit 9fae738; `make record` copied their tables to doc/runs (bowcap.table.md, crossings.table.md, lna_core.table.md). doc/datasheet.md has every corner. That CI run took 8.0 minutes on 8 cores and 45 CPU minutes (2586 s user and 89 s system by /usr/bin/time) with nothing else running. The calibration transient runs at a relative tolerance of 1e-3 (doc/notes/calibration-transient-tolerance.md), and the crossings' rf rows run at ff_125_1v62 only.
+
+`make review-rc` extracts the core once more with the resistance of its wiring and runs the rf bench on it at the code that the capacitance-only run calibrated to (doc/runs/rc.txt). It reads 1.49 dB less gain and 0.51 dB more NF at tt_27_1v80, and 1.44 dB less gain and 0.54 dB more NF at ss_125_1v62, against a budget of 0.5 dB and 0.15 dB; the miss is listed in signoff/pending, and doc/notes/layout-core-resistance.md gives where it sits.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| voltage gain, RFIN to MIX, 2.44 GHz | at least 20 dB | 24.54 dB | ss_125_1v62 | rf bench, CI | met |
-| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -9.55 dB | ss_125_1v62 | rf bench, CI | met |
-| NF at 2.44 GHz | at most 4.5 dB | 5.35 dB (5.48 dB with the gate and source resistance) | ss_125_1v62 | rf bench, CI | missed, out of reach after three attempts, pending |
-| Rollett K, 10 MHz to 20 GHz, codes 0 and 63 | above 1 | 11.35 | ss_125_1v62 | stability bench, CI | met |
-| \|delta\|, same sweep | below 1 | 0.931 | ss_125_1v62 | stability bench, CI | met |
+| voltage gain, RFIN to MIX, 2.44 GHz | at least 20 dB | 26.02 dB | ss_125_1v62 | rf bench, CI | met |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -10.54 dB | ss_125_1v62 | rf bench, CI | met |
+| NF at 2.44 GHz | at most 4.5 dB | 4.62 dB (5.16 dB on the resistance extraction) | ss_125_1v62 | rf bench, CI; `make review-rc` | missed after four attempts on the drawn core, pending |
+| Rollett K, 10 MHz to 20 GHz, codes 0 and 63 | above 1 | 11.52 | ss_125_1v62 | stability bench, CI | met |
+| \|delta\|, same sweep | below 1 | 0.938 | ss_125_1v62 | stability bench, CI | met |
 | calibration cycles of the 16 MHz clock | at most 80 | 44 | every sample | cal bench, 80 runs, CI | met |
 | replica gm times R against T0 | within 6% | +2.35% | ss_125_1v62, one of 20 samples | cal bench, 80 runs, CI | met |
-| supply power after calibration, RF off | at most 22 mW | 21.23 mW | tt_27_1v80 | power bench, CI | met |
-| IIP3, transistor two-tone run at -35 dBm a tone (IM3 slope 2.50) | at least -15 dBm | -6.55 dBm | tt_27_1v80 | twotone bench, CI | met |
-| IIP3 from the model at the held code, every corner | at least -15 dBm | -10.30 dBm | ss_125_1v62 | model bench, CI | met |
-| model gain less transistor gain, worst code | within 1 dB | -0.26 dB | ss_125_1v62 | model bench, CI | met |
-| whole macro, typical corner | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
-| whole macro, every corner | at least 20 dB | 24.45 dB | ss_125_1v62 | macro bench, CI | met |
-| start-up settling after the supply ramp | at most 1000 ns | 550 ns | ss_125_1v62 | startup bench, CI | met |
-| stretch: S11 | at most -12 dB | -9.55 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
-| stretch: NF | at most 3.5 dB | 5.35 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
+| supply power after calibration, RF off | at most 22 mW | 21.16 mW | tt_27_1v80 | power bench, CI | met |
+| IIP3, transistor two-tone run at -35 dBm a tone | at least -15 dBm | -12.21 dBm | tt_27_1v80 | twotone bench, CI | met |
+| IIP3 from the model at the held code, every corner | at least -15 dBm | -13.51 dBm | ss_125_1v62 | model bench, CI | met |
+| model gain less transistor gain, worst code | within 1 dB | -0.25 dB | ss_125_1v62 | model bench, CI | met |
+| whole macro, typical corner | at least 20 dB | 29.38 dB | tt_27_1v80 | macro bench, CI | met |
+| whole macro, every corner | at least 20 dB | 25.88 dB | ss_125_1v62 | macro bench, CI | met |
+| start-up settling after the supply ramp | at most 1000 ns | 676 ns | ss_125_1v62 | startup bench, CI | met |
+| stretch: S11 | at most -12 dB | -10.54 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
+| stretch: NF | at most 3.5 dB | 4.62 dB | ss_125_1v62 | rf bench, CI | missed (stretch, gates nothing) |
 | logic bench around the model | 0 failures | 0 of 596 cases | four parameter files | logic bench, CI | met |
 | outputs unknown after reset | 0 | 0 | Icarus | reset bench, CI | met |
 | routing and DRC violations of the logic | 0 | 0 | stock OpenROAD flow | flow bench, CI | met |
@@ -49,12 +51,13 @@ Project rows beyond the specification:
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| whole macro after a 10 us supply ramp | at least 20 dB | 26.41 dB | tt_27_1v80 | macro bench, CI | met |
+| lowest gain over 2.40 to 2.48 GHz | at least 22 dB | 25.40 dB | ss_125_1v62 | rf bench, CI | met |
+| whole macro after a 10 us supply ramp | at least 20 dB | 29.38 dB | tt_27_1v80 | macro bench, CI | met |
 | replica error at the code held after a 1 us ramp | within 6% | +1.98% | ss_125_1v62 | macro bench, CI | met |
-| gain, S11, NF over 5 mismatch samples at ff_m40_1v98 and ss_125_1v62 | as the specification's rows | 24.22 dB, -9.50 dB, 5.40 dB | ss_125_1v62 | rf bench, CI | NF missed, pending |
+| gain, S11, NF over 5 mismatch samples at ff_m40_1v98 and ss_125_1v62 | as the specification's rows | 25.73 dB, -10.44 dB, 4.65 dB | ss_125_1v62 | rf bench, CI | NF missed, pending |
 | T0 against the typical crossing | within 0.5% | 0.001% | tt_27_1v80 | t0 bench, CI | met |
-| core alone: gain with bench-fed bias | at least 20 dB | 24.673 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
-| crossings: gain, S11, NF, replica error, held code | as the specification's rows, code 4 to 59 | 21.56 dB, -8.19 dB, 5.57 dB, +5.95%, 57 | ff_125_1v62_high, ss_125_1v62_low | rf and cal benches, CI | NF missed at four crossings, pending |
+| core alone: gain with bench-fed bias | at least 20 dB | 26.047 dB | ss_125_1v62 | core bench, signoff/lna_core.toml, CI | met |
+| crossings: gain, S11, NF, lowest gain in band, replica error, held code | as the specification's rows, 20 dB in band, code 4 to 59 | 23.19 dB, -8.63 dB, 4.84 dB, 22.65 dB, +5.95%, 57 | ff_125_1v62_high, ss_125_1v62_low | rf and cal benches, CI | NF missed at ff_125_1v62_high, pending |
 
 signoff/lna_core.toml checks the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the extraction, and a planted layout fault (tests/faults/layout_d1_strap_short.patch) that LVS catches. signoff/bowcap.toml plants three more, each in a copy of the project: both mixer switches drawn 1 um wide, which the model's IIP3 row catches at ss_m40_1v62; the Rgm strips of gm_cal drawn at the kit's narrower width, which the gain row catches; and a one-cycle slip in the settling count of bowcap_cal, which the logic bench catches.
 
