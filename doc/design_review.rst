@@ -174,43 +174,43 @@ The plan was reviewed once before design work, in three independent passes by re
      - blocks gain and nf in silicon
      - M1's source strap wide on met2 and met3 straight to a VSS pin on the nearest edge; stage 2, the diode and CL on a strap of their own joined only at the pin; an RF ground pin beside RFIN.
      - ``make review-rc`` (doc/runs/rc.txt): path resistances and the rf bench on the resistance extraction against the capacitance-only one, tt_27_1v80 and ss_125_1v62
-     - Open until the redraw. On the present drawing the VSS pin is 18.53 ohm from M1's sources and 25.82 ohm from M2's, and both paths carry part of their current through the bottom-plate nodes of CL and the stage-two bias capacitor. With lna_core from the resistance extraction, the rf bench's .sp and .noise decks at the codes held on the capacitance-only extraction give 18.5 dB less gain and 5.2 dB more NF at tt_27_1v80, and 18.0 dB less gain and 5.3 dB more NF at ss_125_1v62 (doc/notes/layout-core-resistance.md), far outside the budget of 0.5 dB and 0.15 dB.
+     - Redrawn: each stage returns on its own met2 and met3 strap to its own VSS pin on the bottom edge, the pieces joined by the level above (``joined`` in the configurations), and an RF ground pin beside RFIN. M1's strap is 0.35 ohm from its sources (0.25 ohm of it the 730 diffusion contacts), M2's 1.08 ohm, and the two straps meet only through 1.7 kohm of substrate (``make resistances``). ``make review-rc`` on commit 04121d0: gain -1.49 dB and NF +0.51 dB at tt_27_1v80, -1.44 dB and +0.54 dB at ss_125_1v62, against 0.5 dB and 0.15 dB. An ablation gave VSS 0.79 dB of the gain and 0.14 dB of the NF on the first RF drawing (doc/notes/layout-core-resistance.md). The budget miss is listed in signoff/pending (review_rc).
    * - D2
      - G1 runs from Cin to M1 on a 1 um met2 line for 65 um (17.3 ohm from Cin to the gates by resistance extraction), with the Cf tap near Cin and Rb near M1, so most of it sits in series with the gate inside the loop. M1's own gate resistance is 1.56 to 1.76 ohm, not 1.18 ohm, and the 0.13 dB share of C4 left the line out. Modelled as drawn, NF at ss_125_1v62 is 6.09 dB against 5.33 dB.
      - blocks nf
      - Cin against M1's gate strap, G1 wide on met3.
      - ``make review-rc``
-     - Open until the redraw. On the present drawing Cin's bottom plate is 19.61 ohm from M1's gates, a path that starts on a MIM's bottom plate, which Magic's resistance extraction overstates.
+     - Redrawn: Cin sits on M1's gate riser and G1 is a met3 sheet to the gate bars. Cin's plate reads 3.38 ohm from every gate, of which about 2 ohm is Magic's mid-channel gate terminal; the hand estimate is 2.0 ohm (doc/notes/layout-core-resistance.md). Making g1 ideal in the resistance netlist saves 0.23 dB of NF on the first RF drawing.
    * - D3
      - G1 carries 246 fF to ground (Cin's met3 plate 123 to 144 fF, drain and source strips crossing the 3 um met1 gate bars about 38 fF each side, the bars to substrate 21 fF, the line 15 fF) and 51 fF to D1, 60% more than the drawn Cf MIM. Alone they cost 0.34 and 0.16 dB of NF at ss_125_1v62.
      - blocks nf, costs s11
      - Gate bars 0.6 to 1 um wide, drains taken up through vias over the diffusion, so that no met2 crosses a gate bar.
      - gain, s11 and nf rows in CI on the extraction
-     - Open until the redraw.
+     - Redrawn with 1 um gate bars and the strips taken up to met3 bands over the diffusion: G1 carries 201 fF to ground and 24 fF to D1 in the capacitance-only extraction of commit 04121d0, against 246 and 51 fF. Cin's met3 plate is still 123 to 144 fF of it, because Cin's top plate is RFIN.
    * - D4
      - The match was never re-tuned on the drawn core. Without the Cf MIM and with Rb at l 2.7 um, one code higher, NF at ss_125_1v62 was 4.72 dB with S11 -8.31 dB; a 2 um MIM with Rb at l 2.2 um gave 4.92 dB with S11 -9.00 dB or better at the corners but -7.75 dB at ff_125_1v62 with high res. The three attempts behind "out of reach" (B3) were schematic runs on earlier sizings.
      - the nf row is not shown out of reach
      - The match re-tuned on the drawn core with the Cf MIM kept, at any size the kit allows; G's split between the capacitive feedback and Rb stated at each corner; three recorded attempts on the drawn core before the row can be called out of reach.
      - nf row in CI; the attempt notes in doc/notes
-     - Open until the re-tune. The nf row stays in signoff/pending with the B3 figures.
+     - Re-tuned on the drawn core: the Cf MIM at the kit's smallest 1 um, Rb at l 2.4 um, M2 at W 140 at the same current, the tank at 2.6 nH and 22.5 um. Four attempts on the drawn core are recorded (amplifier-nf-attempt-drawn-*.md). NF is 4.62 dB at ss_125_1v62 in CI of commit 9fae738 and 5.16 dB on the resistance extraction, so the nf row stays pending, not out of reach. Rb gives 38 to 63% of G and the capacitive feedback 6.9 to 10.1 mS (doc/notes/amplifier-noise-budget.md).
    * - D5
      - M2's gate path is 42.8 ohm (32 fingers of 8.75 um fed from one end, a 0.3 um met1 riser); with it NF at ss_125_1v62 rose by up to 0.44 dB.
      - costs nf
      - Shorter fingers contacted at both ends, a wide riser.
      - ``make review-rc``
-     - Open until the redraw. On the present drawing Cc2's bottom plate is 66.24 ohm from M2's gates, a path that starts on a MIM's bottom plate.
+     - Redrawn: M2 in 32 fingers of 4.375 um contacted at both ends, with a met3 riser on Cc2's plate. Cc2's plate reads 13.6 ohm from every gate, most of it Magic's mid-channel gate terminal. Making g2 ideal saves 0.08 dB of NF.
    * - D6
      - C2's supply plate reaches VDD through a 2 um met3 trunk of 4.45 ohm against C2's 46.6 ohm of reactance, and with that resistance the gain at ss_125_1v62 reads 19.71 dB. The tank peaks at 2.515 GHz at tt, 2.400 GHz at ss_125_1v62 and 2.660 GHz at ff_m40_1v98.
      - costs gain, risks the gain row
      - A VDD pin for the inductor beside TANK, C2's plate on a wide stack, the tank centred at tt (about 2.12 nH gained 0.86 dB at 2.44 GHz).
      - gain row in CI; a project row for the lowest gain from 2.40 to 2.48 GHz; ``make review-rc``
-     - Open until the redraw and the re-tune. On the present drawing C2's supply plate is 4.452 ohm from the VDD pin, a path that starts on a MIM's bottom plate.
+     - Redrawn: the tank has its own VDD pin beside TANK on C2's bottom plate, 0.001 ohm from it, and TANK runs straight down from C2's top plate. The tank peaks at 2.459 GHz at tt_27_1v80, and the lowest gain from 2.40 to 2.48 GHz is 25.40 dB at the corners and 22.65 dB at the ff_125_1v62 crossings (gain_band rows, CI of commit 9fae738).
    * - D7
      - The calibration holds gm(Mr) Rgm, and Rb is poly too, so G follows the resistor's corner and temperature: 16.2 to 24.1 mS at the held codes over the corners and crossings. B is 12.5 to 14.5 mS at all seven points against 12 mS, and S11 at ff_125_1v62 with high res is -8.19 dB. A fixed code 32 gave the same S11 as the calibration at the three points tried.
      - risks s11 at the crossings
      - B at most 12 mS at every corner and crossing on the extracted core; the datasheet says what the calibration holds.
      - s11 rows in CI; crossing_s11 row of signoff/crossings.toml
-     - Open until the re-tune. The datasheet states that the calibration holds gm(Mr) Rgm.
+     - B is 7.8 to 11.4 mS at the held codes over the four corners and seven crossings, and S11 -10.54 dB or better at the corners and -8.63 dB or better at the crossings (CI and ``signoff sim`` of rf at the crossings). The datasheet states that the calibration holds gm(Mr) Rgm, so G follows the poly.
    * - D8
      - The I to 2I step samples Mr at inversion levels that differ by corner, so T0 drifts 5.5% at the crossings whatever the constant: the extreme crossings are 0.7287 (ff_125_1v62 high) and 0.8145 (ss_125_1v62 low), and T0 is already their midpoint.
      - risks cal_accuracy at the crossings

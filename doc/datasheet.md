@@ -6,7 +6,7 @@ lna_core, the two amplifier stages with their feedback, load and bypass capacito
 
 ![lna_core as drawn by layout/lna_core.py](plots/layout.png)
 
-lna_core is 403 um by 307 um (123,600 um2 of cell area in the lna_core configuration's run). M1 is one row of 144 fingers of 3.5 um with a dummy poly at each end, its gate strapped on met1 at both ends of every finger and joined at both ends of the row through met3, and its source bus doubled on met3. The 64 load units are four rows of 64 fingers on shared buses above the cascode row. Every MIM is an array of equal units up to 30 um. The damped decap sections fill the top of the cell. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches in netgen (`signoff run signoff/lna_core.toml`).
+lna_core is 521 um by 225 um (117,590 um2 of cell area in the lna_core configuration's run). The signal runs west to east along the bottom edge, where the pins are: RFIN with an RF ground (VSS) beside it, M1's VSS, M2's VSS, TANK with the tank's own VDD beside it, and MIX, with the decap ring's VSS and VDD at both ends and the load's VDD on the top edge. The supply pins are pieces that the level above joins. Cin sits on M1's gate riser. M1 is one row of 144 fingers of 3.5 um with tied-off dummies, a tap ring, 1 um gate bars at both ends of the fingers, and its sources and drains taken up to met3 bands over the diffusion, so no strip crosses a gate bar. M2 is 32 fingers of 4.375 um contacted at both ends. The 64 load units are four rows above the cascode row, and the damped decap sections ring the core. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches in netgen (`signoff run signoff/lna_core.toml`). doc/notes/layout-rf-floorplan.md gives the floorplan, the straps and their current density.
 
 ## Conditions
 
@@ -17,7 +17,7 @@ lna_core is 403 um by 307 um (123,600 um2 of cell area in the lna_core configura
 | ss_m40_1v62 | ss | 1.62 V | -40 C | high |
 | ff_m40_1v98 | ff | 1.98 V | -40 C | low |
 
-The source is 50 ohm at 290 K, IREF is 10 uA, the supply reaches the macro through 1 nH and 0.5 ohm, the tank inductor is 2 nH with a Q of 10, and MIX carries two nfet_01v8 switches (W 10 um, L 0.15 um) held on into 2 kohm and 0.2 pF each. Gain is the voltage gain from RFIN to MIX, and S11 is taken with port 2 open, from the input admittance of the two-port that contains the mixer load.
+The source is 50 ohm at 290 K, IREF is 10 uA, the supply reaches the macro through 1 nH and 0.5 ohm, the tank inductor is 2.6 nH with a Q of 10, and MIX carries two nfet_01v8 switches (W 10 um, L 0.15 um) held on into 2 kohm and 0.2 pF each. Gain is the voltage gain from RFIN to MIX, and S11 is taken with port 2 open, from the input admittance of the two-port that contains the mixer load.
 
 ## Views and runs
 
@@ -33,7 +33,7 @@ Every figure names its view of lna_core and the run that made it.
 
 | Run | What it is |
 |---|---|
-| CI | `signoff run signoff/bowcap.toml` and `signoff run signoff/crossings.toml` in `bash .ci/run` on a clean clone of commit 7c57a61, tables in doc/runs (bowcap.table.md, crossings.table.md) |
+| CI | `signoff run signoff/bowcap.toml` and `signoff run signoff/crossings.toml` in `bash .ci/run` on a clean clone of commit 9fae738, tables in doc/runs (bowcap.table.md, crossings.table.md) |
 | `make model-params` | the model bench at the four corners (doc/runs/model.txt) |
 | `make review-rc` | the rf bench on the resistance extraction and on the extracted core, and the path resistances (doc/runs/rc.txt) |
 | `make review-schematic` | rf, stability, cal and model benches on the schematic (doc/runs/schematic.txt) |
@@ -44,7 +44,7 @@ Every figure names its view of lna_core and the run that made it.
 | `make review-iip3-levels` | the two-tone run from -55 to -25 dBm a tone (doc/runs/iip3-levels.txt) |
 | `make logic-bench`, `make logic-reset`, `make flow` | the calibration logic's own checks |
 
-The CI run of commit 7c57a61 and the make targets recorded with it merged the fingers as w and nf, which reads NF 0.09 dB and S11 0.33 to 0.36 dB worse at tt_27_1v80 and ss_125_1v62 than the present merge (doc/notes/layout-extraction-merge.md). `make review-rc` uses the present merge.
+Every run named here merges each set of equal fingers into one finger repeated by m, which reads within 0.001 dB of Magic's unmerged netlist (doc/notes/layout-extraction-merge.md).
 
 ## After calibration
 
@@ -52,53 +52,74 @@ Extracted view, CI, except the model rows, which come from `make model-params` i
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|
-| voltage gain at 2.44 GHz (dB) | 26.35 | 24.54 | 25.39 | 26.66 | at least 20 |
-| worst S11, 2.40 to 2.48 GHz (dB) | -10.30 | -9.55 | -10.14 | -9.89 | at most -8 (stretch -12) |
-| NF at 2.44 GHz (dB) | 4.07 | **5.35** | 3.53 | 3.11 | at most 4.5 (stretch 3.5) |
+| voltage gain at 2.44 GHz (dB) | 29.40 | 26.02 | 27.18 | 29.39 | at least 20 |
+| lowest gain, 2.40 to 2.48 GHz (dB) | 29.14 | 25.40 | 26.42 | 28.61 | at least 22 (project row) |
+| frequency of the peak gain (GHz) | 2.459 | 2.339 | 2.324 | 2.603 | |
+| worst S11, 2.40 to 2.48 GHz (dB) | -12.40 | -10.54 | -11.95 | -11.69 | at most -8 (stretch -12) |
+| input G and B at 2.44 GHz (mS) | 18.5, 9.2 | 14.6, 8.8 | 16.3, 8.4 | 21.9, 10.9 | |
+| NF at 2.44 GHz (dB) | 3.50 | **4.62** | 2.96 | 2.69 | at most 4.5 (stretch 3.5) |
 | held code in the rf bench | 30 | 31 | 23 | 31 | 0 to 63 |
-| Rollett K, least from 10 MHz to 20 GHz, codes 0 and 63 | 16.4 | 11.3 | 12.2 | 17.1 | above 1 |
-| \|delta\|, greatest, codes 0 and 63 | 0.914 | 0.931 | 0.920 | 0.902 | below 1 |
-| supply power, RF off (mW) | 21.23 | | | | at most 22, tt only |
-| IIP3, tones at 2.43 and 2.45 GHz, -35 dBm a tone, transistor run (dBm) | -6.55 | | | | at least -15 |
-| IM3 slope between -41 and -35 dBm a tone | 2.50 | | | | |
-| IIP3 from the model at the held code (dBm) | -2.59 | -10.30 | -7.67 | -9.03 | at least -15 |
-| model gain less transistor gain, worst of codes 0, 16, 32, 48, 63 (dB) | -0.25 | -0.26 | -0.25 | -0.18 | within 1 |
-| model gain at the held code (dB) | 26.13 | 24.33 | 24.93 | 26.61 | |
-| model NF at the held code (dB) | 4.08 | 5.36 | 3.56 | 3.10 | |
-| whole macro after a 1 us ramp: gain of a 2.44 GHz tone (dB) | 26.41 | 24.45 | 25.28 | 26.80 | at least 20 |
-| whole macro after a 10 us ramp (dB) | 26.41 | | | | at least 20 (project row) |
-| replica error at the code the macro holds after the ramp (%) | -0.59 | +1.98 | -0.73 | -1.02 | within 6 (project row) |
-| start-up: bias and first stage within 1% (ns after the ramp) | 410 | 550 | 548 | 298 | at most 1000 |
+| Rollett K, least from 10 MHz to 20 GHz, codes 0 and 63 | 16.1 | 11.5 | 12.2 | 19.1 | above 1 |
+| \|delta\|, greatest, codes 0 and 63 | 0.916 | 0.938 | 0.924 | 0.901 | below 1 |
+| supply power, RF off (mW) | 21.16 | | | | at most 22, tt only |
+| IIP3, tones at 2.43 and 2.45 GHz, -35 dBm a tone, transistor run (dBm) | -12.21 | -11.91 | -12.27 | -10.87 | at least -15 at tt |
+| IM3 slope between -41 and -35 dBm a tone | 2.68 | 2.50 | 2.60 | 2.88 | |
+| IIP3 from the model at the held code (dBm) | -12.09 | -13.51 | -11.52 | -6.84 | at least -15 |
+| model gain less transistor gain, worst of codes 0, 16, 32, 48, 63 (dB) | -0.25 | -0.25 | -0.23 | +0.16 | within 1 |
+| model gain at the held code (dB) | 29.24 | 25.85 | 26.72 | 29.45 | |
+| model NF at the held code (dB) | 3.55 | 4.69 | 3.03 | 2.72 | |
+| whole macro after a 1 us ramp: gain of a 2.44 GHz tone (dB) | 29.38 | 25.88 | 27.03 | 29.50 | at least 20 |
+| whole macro after a 10 us ramp (dB) | 29.38 | | | | at least 20 (project row) |
+| replica error at the code the macro holds after the ramp (%) | -0.59 | +1.98 | -0.72 | -1.02 | within 6 (project row) |
+| start-up: bias and first stage within 1% (ns after the ramp) | 498 | 676 | 650 | 305 | at most 1000 |
 
-The tank peaks above 2.44 GHz at tt_27_1v80 (near 2.51 GHz) and ff_m40_1v98, and near 2.42 GHz at ss_125_1v62, as the gain curve shows. The centre moves with the MIM corner.
+The transistor IIP3 at tt_27_1v80 is CI's; at the other corners it comes from `signoff sim signoff/bowcap.toml twotone` on the same commit, because the specification's row holds the typical corner only.
+
+The tank is centred near 2.46 GHz at tt_27_1v80, and the MIM corner moves it to 2.34 GHz with cap high and 2.60 GHz with cap low, so the band's lowest gain stays within 0.8 dB of the gain at 2.44 GHz.
+
+## What sets the match
+
+The calibration holds gm(Mr) Rgm, and Rb is res_high_po too, so the input conductance follows the poly's corner and temperature: 13.5 to 21.9 mS over the corners and crossings. Rb's current through the stage gain, near 120 degrees, gives part of G and an inductive B that cancels much of the gate's; the feedback capacitance (the 1 um MIM, Cgd1 and the wiring) gives the rest of G. From the match_split bench on the extracted core (doc/notes/amplifier-noise-budget.md has every crossing):
+
+| Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 |
+|---|---|---|---|---|
+| gm1 at the held code (mS) | 97.5 | 82.9 | 87.3 | 116.7 |
+| G from Rb (mS) | 9.3 | 6.0 | 6.9 | 13.7 |
+| G from the capacitive feedback (mS) | 9.2 | 8.6 | 9.3 | 8.2 |
+| Cf / (Cf + CL) | 0.094 | 0.104 | 0.107 | 0.070 |
+| B from Rb (mS) | -10.3 | -8.2 | -9.5 | -11.1 |
+| stage gain, G1 to D1 | 5.40 at 120 deg | 4.68 at 113 deg | 5.11 at 113 deg | 5.79 at 129 deg |
+
+F - 1 at ss_125_1v62 is 1.90: M1 1.05, M2 0.26, Rb 0.23, the load 0.22 and its cascode 0.10, M3 and the rest 0.04 (rf_split bench).
 
 ## Resistance of the drawn core
 
-The benches simulate the capacitance-only extraction. The resistance of the wiring is held to the plan's budget by `make review-rc`, which runs the rf bench on the resistance extraction and on the extracted view at tt_27_1v80 and ss_125_1v62, and the NF that the specification's row is compared with is the extracted NF plus the NF difference. On the drawing of commit 2602a3f, the rf bench's .sp and .noise decks at the codes that the extracted view holds (30 and 31), with lna_core from the resistance extraction (doc/notes/layout-core-resistance.md):
+The benches simulate the capacitance-only extraction. `make review-rc` extracts the core with the resistance of its wiring, ties its supply pins to their ports as the level above joins them, and runs the rf bench on it at the code that the extracted view calibrated to (doc/runs/rc.txt, commit 04121d0). The NF that the specification's row would be compared with in silicon is the extracted NF plus the difference.
 
 | Figure | tt_27_1v80 | ss_125_1v62 | Budget |
 |---|---|---|---|
-| gain, extracted (dB) | 26.46 | 24.58 | |
-| gain, resistance extraction (dB) | 7.95 | 6.61 | |
-| gain difference (dB) | -18.51 | -17.96 | within 0.5 |
-| S11, extracted (dB) | -10.66 | -9.88 | |
-| S11, resistance extraction (dB) | -6.50 | -6.19 | |
-| NF, extracted (dB) | 3.98 | 5.26 | |
-| NF, resistance extraction (dB) | 9.16 | 10.57 | |
-| NF difference (dB) | +5.18 | +5.31 | at most 0.15 |
-| NF, extracted plus the difference (dB) | 9.16 | **10.57** | at most 4.5 |
+| gain, extracted (dB) | 29.40 | 26.02 | |
+| gain, resistance extraction (dB) | 27.91 | 24.58 | |
+| gain difference (dB) | -1.49 | -1.44 | within 0.5 |
+| S11, extracted (dB) | -12.40 | -10.54 | |
+| S11, resistance extraction (dB) | -12.53 | -10.10 | |
+| NF, extracted (dB) | 3.50 | 4.62 | |
+| NF, resistance extraction (dB) | 4.00 | **5.16** | |
+| NF difference (dB) | +0.51 | +0.54 | at most 0.15 |
 
-The extracted column here comes from the present finger merge, not from CI. Path resistances of the resistance extraction (`make review-rc`, layout/path_resistance.py):
+Path resistances (layout/path_resistance.py):
 
 | Path | Resistance (ohm) |
 |---|---|
-| VSS pin to M1's sources | 18.53 |
-| VSS pin to M2's sources | 25.82 |
-| Cin's bottom plate to M1's gates (G1) | 19.61 |
-| Cc2's bottom plate to M2's gates (G2) | 66.24 |
-| C2's supply plate to the VDD pin (tank return) | 4.452 |
+| M1's VSS strap to its sources | 0.35 |
+| M2's VSS strap to its sources | 1.08 |
+| M1's strap to M2's strap | 1766, through the substrate only |
+| Cin's plate to every M1 gate (G1) | 3.38 |
+| Cc2's plate to every M2 gate (G2) | 13.56 |
+| C2's supply plate to the tank's VDD pin | 0.001 |
+| the load's VDD pin to its sources | 0.51 |
 
-Magic counts the met3 under a MIM's top plate as non-conducting, so it overstates the resistance through a MIM's bottom plate. The G1, G2 and tank paths start on one, and the two VSS paths pass part of their current through the bottom-plate nodes of CL and the stage-two bias capacitor. Both stages of this drawing share one met2 ground bus, which degenerates them (design review, D1), and the redraw replaces it.
+Magic counts the met3 under a MIM's top plate as non-conducting, so it overstates the resistance of paths that cross a bottom plate (G1, G2, the tank's supply and the load's VDD here), and it puts each finger's gate terminal mid-channel, which reads about 2 ohm of G1 and most of G2. Magic's sky130 rules also give each n-diffusion contact 185 ohm, so M1's 730 source contacts alone are 0.25 ohm. doc/notes/layout-core-resistance.md has the ablation by net.
 
 ## Under mismatch
 
@@ -106,9 +127,9 @@ Extracted view. 5 seeded samples at each corner from CI, every sample calibrated
 
 | Figure | ff_m40_1v98 | ss_125_1v62 | Limit |
 |---|---|---|---|
-| voltage gain (dB) | 25.66 to 27.37 | 24.22 to 24.67 | at least 20 |
-| worst S11 (dB) | -9.93 to -9.83 | -9.60 to -9.50 | at most -8 |
-| NF (dB) | 3.09 to 3.14 | **5.35 to 5.40** | at most 4.5 |
+| voltage gain (dB) | 28.55 to 30.17 | 25.73 to 26.21 | at least 20 |
+| worst S11 (dB) | -11.79 to -11.61 | -10.61 to -10.44 | at most -8 |
+| NF (dB) | 2.66 to 2.71 | **4.62 to 4.65** | at most 4.5 |
 
 20 samples at tt_27_1v80 from `make review-match-mismatch`: gain 25.75 to 27.13 dB, S11 -10.47 to -10.19 dB, NF 4.02 to 4.12 dB, held code 28 to 32.
 
@@ -116,15 +137,15 @@ Extracted view. 5 seeded samples at each corner from CI, every sample calibrated
 
 Extracted view, one nominal run a crossing. The replica error and held code come from CI at every crossing, and so do gain, S11 and NF at the two ff_125_1v62 crossings; gain, S11 and NF at the other crossings come from `make crossings`, which gives the same figures at ff_125_1v62.
 
-| Crossing | Gain (dB) | S11 (dB) | NF (dB) | Replica error (%) | Held code |
-|---|---|---|---|---|---|
-| ff_125_1v62, res and cap high | 21.56 | -8.19 | **5.57** | -4.83 | 26 |
-| ff_125_1v62, res and cap low | 22.33 | -9.29 | **4.97** | -2.63 | 46 |
-| ss_125_1v62, res and cap low | 25.63 | -10.09 | **4.72** | +5.95 | 57 |
-| ff_m40_1v98, res and cap high | 26.09 | -9.27 | 3.43 | -2.40 | 16 |
-| ss_m40_1v98 | 28.35 | -11.08 | 3.31 | +1.28 | 27 |
-| tt_125_1v62 | 24.97 | -9.70 | **5.07** | +0.29 | 37 |
-| tt_m40_1v98 | 27.79 | -10.43 | 3.29 | +0.23 | 25 |
+| Crossing | Gain (dB) | Lowest gain in band (dB) | S11 (dB) | B (mS) | NF (dB) | Replica error (%) | Held code |
+|---|---|---|---|---|---|---|---|
+| ff_125_1v62, res and cap high | 23.19 | 22.65 | -8.63 | 11.1 | **4.84** | -4.83 | 26 |
+| ff_125_1v62, res and cap low | 25.09 | 24.44 | -10.51 | 11.4 | 4.36 | -2.63 | 46 |
+| ss_125_1v62, res and cap low | 28.03 | 27.35 | -12.03 | 10.2 | 4.10 | +5.95 | 57 |
+| ff_m40_1v98, res and cap high | 27.42 | 26.58 | -10.56 | 10.4 | 2.92 | -2.40 | 16 |
+| ss_m40_1v98 | 31.19 | 30.95 | -14.21 | 7.8 | 2.81 | +1.28 | 27 |
+| tt_125_1v62 | 27.73 | 27.44 | -11.10 | 9.8 | 4.41 | +0.29 | 37 |
+| tt_m40_1v98 | 30.48 | 30.21 | -12.80 | 9.2 | 2.81 | +0.23 | 25 |
 
 Over 20 mismatch samples at each crossing (`make review-crossing-samples`) the held codes stay within 14 to 59, and the replica error spans -7.13 to -4.64% at ff_125_1v62 with res and cap high and +3.98 to +7.12% at ss_125_1v62 with them low. Both follow the drift of the constant-gm crossing there (-5.6% and +5.5%).
 
@@ -235,12 +256,11 @@ doc/plots/make_plots.py draws the plots: the first from `make curves` (the rf be
 
 | Miss | Figure | View and run |
 |---|---|---|
-| NF at ss_125_1v62 | 5.35 dB against 4.5 dB | extracted, CI |
-| gain and NF on the resistance extraction | 18.0 to 18.5 dB less gain and 5.2 to 5.3 dB more NF than the extracted view, against budgets of 0.5 and 0.15 dB | resistance extraction, the rf bench's decks at the held code |
-| NF at ss_125_1v62 on the schematic | 4.70 dB | schematic, `make review-schematic` |
-| NF at the four hot crossings | 4.72 to 5.57 dB | extracted, CI and `make crossings` |
-| stretch S11 | -9.55 dB against -12 dB | extracted, CI |
-| stretch NF | 5.35 dB against 3.5 dB | extracted, CI |
+| NF at ss_125_1v62 | 4.62 dB against 4.5 dB, 4.65 dB at worst of 5 mismatch samples | extracted, CI |
+| NF at ff_125_1v62 with res and cap high | 4.84 dB | extracted, CI |
+| gain and NF on the resistance extraction | 1.44 to 1.49 dB less gain and 0.51 to 0.54 dB more NF than the extracted view, against budgets of 0.5 and 0.15 dB; NF 5.16 dB at ss_125_1v62 | resistance extraction, `make review-rc` |
+| stretch S11 | -10.54 dB against -12 dB | extracted, CI |
+| stretch NF | 4.62 dB against 3.5 dB | extracted, CI |
 | headroom budget of 50 mV | the load's main device at 17 to 47 mV eight codes above the held code, XMCP at 30 mV at ss_125_1v62, the load cascode at 36 mV at ff_125_1v62_low | schematic, `make review-headroom` (doc/runs/headroom.txt) |
 | replica error within 6% over 20 samples at two crossings | -7.13% and +7.12% | extracted, `make review-crossing-samples` |
 
