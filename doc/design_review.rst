@@ -54,7 +54,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks iip3
      - Gain held near 28 dB.
      - iip3_transistor row in CI; the model's iip3 row
-     - Transistor IIP3 -12.33 dBm at tt in the first build (slope runs at -38 and -41 dBm per tone gave -12.69 and -13.13 dBm). On the extracted core the iip3_transistor row reads -6.55 dBm at tt (slope 2.50), and the iip3 row, judged on the real-number model at the held code, reads -10.30 dBm at worst (ss_125_1v62); both are met. D9 lists what the slow corners still risk.
+     - Transistor IIP3 -12.33 dBm at tt in the first build (slope runs at -38 and -41 dBm per tone gave -12.69 and -13.13 dBm). On the redrawn and re-tuned core the iip3_transistor row reads -12.21 dBm at tt (slope 2.68), and the iip3 row, judged on the real-number model at the held code, reads -13.51 dBm at worst (ss_125_1v62); both are met (CI of commit 9fae738). D9 lists what the slow corners still risk.
    * - R8
      - A 20 pF decap resonates with the package near 1.1 GHz with Q up to 14.
      - risks stability
@@ -90,19 +90,19 @@ The plan was reviewed once before design work, in three independent passes by re
      - blocks s11, nf on the extracted core
      - Every bottom plate, wire and M1's gate and source resistance were put in the schematic as marked estimates while the stages were resized (doc/notes/amplifier-layout-estimates.md), then lna_core was drawn (layout/lna_core.py) and the estimates came out of the schematic.
      - gain, s11 and nf rows in CI on the extracted core; signoff/lna_core.toml (DRC, LVS, extraction, core_gain)
-     - Extracted core: gain 24.54 to 26.66 dB, S11 -9.55 to -10.30 dB, NF 3.11 to 5.35 dB. DRC and LVS clean. NF misses at ss_125_1v62 (B3).
+     - Redrawn and re-tuned core (CI of commit 9fae738): gain 26.02 to 29.40 dB, S11 -10.54 to -12.40 dB, NF 2.69 to 4.62 dB. DRC and LVS clean. NF misses at ss_125_1v62 (B3, D4).
    * - B2
      - G sat at 11 to 16 mS, under the source's 20 mS, so S11 missed at the fast, hot, low-supply crossing.
      - blocks s11 at a crossing
      - Wider M1 in 144 fingers of 3.5 um, smaller Cin (16 pF), Rb of 348 ohm, Cf 6.5 um (doc/notes/amplifier-sizing-with-estimates.md).
      - s11 row in CI; crossing_s11 row of signoff/crossings.toml; ``make crossings``
-     - With the estimates, G 17.0 to 24.9 mS and B 9.1 to 12.1 mS at corners and crossings; ff_125_1v62_high at 17.0 mS and 12.1 mS is just outside the budget. Extracted core: S11 -9.55 to -10.30 dB at the corners (budget -9.5 met) and -8.19 to -11.08 dB at the crossings (budget -8.5 missed at ff_125_1v62_high, the limit of -8 met everywhere).
+     - With the estimates, G 17.0 to 24.9 mS and B 9.1 to 12.1 mS at corners and crossings; ff_125_1v62_high at 17.0 mS and 12.1 mS is just outside the budget. Redrawn and re-tuned core: S11 -10.54 to -12.40 dB at the corners and -8.63 to -14.21 dB at the crossings, B 7.8 to 11.4 mS (D7).
    * - B3
      - NF at ss_125_1v62 has no room under the power limit once B1 is counted.
      - risks nf
      - Three attempts on different levers, each in doc/notes (input capacitance, AC-coupled stage 2, input current density), and the match against noise trade.
      - nf row in CI
-     - Missed: 5.35 dB on the extracted core at ss_125_1v62, plus 0.13 dB for the gate and source resistance that the extraction lacks (schematic run). The row stands in signoff/pending with that figure.
+     - Missed: 4.62 dB on the redrawn core at ss_125_1v62 (CI of commit 9fae738), 5.16 dB on its resistance extraction (``make review-rc``). The row stands in signoff/pending as pending, after four attempts on the drawn core (D4).
    * - B4
      - The DAC cascode bias collapses and several bias and load devices leave saturation at the slow corners.
      - risks cal rows, s11
@@ -120,7 +120,7 @@ The plan was reviewed once before design work, in three independent passes by re
      - risks iip3
      - The twotone bench prints the IM3 slope between its level and 6 dB below it; the cause was traced to a term in vds abs(vds) of the held-on switches in the kit's device model, mostly its velocity saturation (doc/notes/mixer-switch-im3.md); IIP3 is stated at -35 dBm a tone with its slope, and the model is compared there.
      - iip3_transistor row in CI; ``make review-iip3-levels``; the model bench
-     - -6.55 dBm at -35 dBm a tone (slope 2.50), -13.65 dBm at -55 dBm (slope 1.96) (doc/runs/iip3-levels.txt). The model gives -2.59 dBm at the same code, 4.0 dB higher; with linear switches the two-tone run gives -3.19 dBm.
+     - On the redrawn and re-tuned core: -12.21 dBm at -35 dBm a tone (slope 2.68), -15.41 dBm at -50 dBm and -17.19 dBm at -55 dBm (slope 2.11) (doc/runs/iip3-levels.txt). The model gives -12.09 dBm at the same code. On the first drawing the two-tone run gave -6.55 dBm at -35 dBm a tone, and with linear switches -3.19 dBm.
    * - B7
      - A y12 and y21 swap, a unilateral K and NaN inputs passed the measurement tests.
      - risks every RF row

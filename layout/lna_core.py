@@ -226,23 +226,17 @@ class Mos:
         for j in range(self.fingers + 1):
             cx = self.strip_x(j)
             band = self.low_band if self.lower(j) else self.high_band
-            if self.wide and self.lower(j):
-                # two columns of cuts at every level
-                c.box("li", cx - 265, y0 - 80, cx + 265, y0 + span + 80)
-                c.cuts("licon", cx - 255, y0, cx + 255, y0 + span)
-                c.cuts("mcon", cx - 265, y0, cx + 265, y0 + span)
-                c.box("met1", cx - 300, low, cx + 300, high)
-                c.box("met2", cx - 345, band[1], cx + 345, band[3])
-                c.cuts("via", cx - 235, band[1] + 85, cx + 235, band[3] - 85)
-                c.cuts("via2", cx - 300, band[1] + 85, cx + 300, band[3] - 85)
-                continue
-            c.box("li", cx - 85, y0 - 80, cx + 85, y0 + span + 80)
-            c.cuts("licon", cx - 85, y0, cx + 85, y0 + span)
-            c.cuts("mcon", cx - 85, y0, cx + 85, y0 + span)
-            c.box("met1", cx - 130, low, cx + 130, high)
-            c.box("met2", cx - 140, band[1], cx + 140, band[3])
-            c.cuts("via", cx - 75, band[1] + 85, cx + 75, band[3] - 85)
-            c.cuts("via2", cx - 100, band[1] + 85, cx + 100, band[3] - 85)
+            # half-widths of li, licon, mcon, met1, met2, via and via2; wide strips take two columns of cuts
+            li, licon, mcon, met1, met2, via, via2 = (
+                (265, 255, 265, 300, 345, 235, 300) if self.wide and self.lower(j)
+                else (85, 85, 85, 130, 140, 75, 100))
+            c.box("li", cx - li, y0 - 80, cx + li, y0 + span + 80)
+            c.cuts("licon", cx - licon, y0, cx + licon, y0 + span)
+            c.cuts("mcon", cx - mcon, y0, cx + mcon, y0 + span)
+            c.box("met1", cx - met1, low, cx + met1, high)
+            c.box("met2", cx - met2, band[1], cx + met2, band[3])
+            c.cuts("via", cx - via, band[1] + 85, cx + via, band[3] - 85)
+            c.cuts("via2", cx - via2, band[1] + 85, cx + via2, band[3] - 85)
 
     def draw_dummies(self):
         """Poly dummies beside the end strips, tied to a pad that li takes to the tap ring."""

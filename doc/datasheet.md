@@ -28,7 +28,6 @@ Every figure names its view of lna_core and the run that made it.
 | extracted | Magic's capacitance-only extraction, fingers and MIM units merged (doc/notes/layout-extraction-merge.md) |
 | resistance extraction | Magic's extraction with the resistance of the wiring (layout/extract_rc.toml), one device a finger |
 | schematic | cells/lna_core.spice, with no layout estimate |
-| schematic with estimates | the same sizes with every MIM bottom plate, the wiring and M1's gate and source resistance as marked estimates (doc/notes/amplifier-sizing-with-estimates.md) |
 | model | model/bowcap_model.sv, with parameters measured on the extracted core |
 
 | Run | What it is |
@@ -131,7 +130,7 @@ Extracted view. 5 seeded samples at each corner from CI, every sample calibrated
 | worst S11 (dB) | -11.79 to -11.61 | -10.61 to -10.44 | at most -8 |
 | NF (dB) | 2.66 to 2.71 | **4.62 to 4.65** | at most 4.5 |
 
-20 samples at tt_27_1v80 from `make review-match-mismatch`: gain 25.75 to 27.13 dB, S11 -10.47 to -10.19 dB, NF 4.02 to 4.12 dB, held code 28 to 32.
+20 samples at tt_27_1v80 from `make review-match-mismatch`: gain 28.47 to 30.05 dB, S11 -12.53 to -12.24 dB, NF 3.44 to 3.54 dB, held code 28 to 32.
 
 ## Crossings of the ranges
 
@@ -171,17 +170,17 @@ The code is held at 32 with HALF low, as after reset. Extracted view from `make 
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 |
 |---|---|---|---|---|
-| voltage gain at 2.44 GHz (dB) | 26.67 | 24.63 | 27.54 | 26.73 |
-| worst S11, 2.40 to 2.48 GHz (dB) | -10.28 | -9.56 | -10.11 | -9.87 |
-| NF at 2.44 GHz (dB) | 4.02 | 5.33 | 3.18 | 3.10 |
-| IIP3, transistor two-tone run at -35 dBm a tone (dBm) | -6.84 | | | |
-| IM3 slope between -41 and -35 dBm a tone | 2.52 | | | |
-| supply power, RF off (mW) | 21.88 | | | |
-| schematic: voltage gain (dB) | 27.83 | 27.14 | 30.18 | 27.37 |
-| schematic: worst S11 (dB) | -12.73 | -13.20 | -12.46 | -11.15 |
-| schematic: NF (dB) | 3.54 | **4.68** | 2.75 | 2.76 |
+| voltage gain at 2.44 GHz (dB) | 29.67 | 26.09 | 29.01 | 29.45 |
+| worst S11, 2.40 to 2.48 GHz (dB) | -12.43 | -10.58 | -12.44 | -11.67 |
+| NF at 2.44 GHz (dB) | 3.45 | **4.60** | 2.65 | 2.68 |
+| IIP3, transistor two-tone run at -35 dBm a tone (dBm) | -12.35 | | | |
+| IM3 slope between -41 and -35 dBm a tone | 2.68 | | | |
+| supply power, RF off (mW) | 21.81 | | | |
+| schematic: voltage gain (dB) | 30.69 | 29.17 | 32.31 | 29.16 |
+| schematic: worst S11 (dB) | -14.18 | -14.54 | -14.75 | -11.94 |
+| schematic: NF (dB) | 3.21 | 4.24 | 2.45 | 2.53 |
 
-The calibration holds codes 30, 31, 23 and 31 at these corners, so midscale differs most at ss_m40_1v62, where the higher current gives 2.2 dB more gain and 0.35 dB less NF than after calibration.
+The calibration holds codes 30, 31, 23 and 31 at these corners, so midscale differs most at ss_m40_1v62, where the higher current gives 1.8 dB more gain and 0.31 dB less NF than after calibration.
 
 ## Schematic views
 
@@ -189,28 +188,19 @@ After calibration, schematic view from `make review-schematic`:
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|
-| voltage gain at 2.44 GHz (dB) | 27.53 | 27.05 | 28.14 | 27.31 | at least 20 |
-| worst S11, 2.40 to 2.48 GHz (dB) | -12.90 | -13.21 | -13.54 | -11.19 | at most -8 |
-| NF at 2.44 GHz (dB) | 3.59 | **4.70** | 3.06 | 2.77 | at most 4.5 |
+| voltage gain at 2.44 GHz (dB) | 30.44 | 29.10 | 30.71 | 29.11 | at least 20 |
+| frequency of the peak gain (GHz) | 2.570 | 2.444 | 2.426 | 2.727 | |
+| worst S11, 2.40 to 2.48 GHz (dB) | -14.34 | -14.53 | -15.79 | -11.98 | at most -8 |
+| NF at 2.44 GHz (dB) | 3.25 | 4.25 | 2.72 | 2.54 | at most 4.5 |
 | held code | 30 | 31 | 23 | 31 | |
 | gm(Mr) Rgm against T0 (%) | -0.59 | +1.98 | -0.73 | -1.02 | within 6 |
 | cycles from EN to done | 44 | 44 | 44 | 44 | at most 80 |
-| Rollett K, least, codes 0 and 63 | 16.8 | 9.94 | 10.9 | 20.3 | above 1 |
-| \|delta\|, greatest, codes 0 and 63 | 0.908 | 0.920 | 0.914 | 0.891 | below 1 |
-| IIP3 from the model at the held code (dBm) | -0.39 | -12.34 | -8.53 | -10.78 | at least -15 |
-| model gain less transistor gain, worst code (dB) | -0.18 | -0.13 | -0.12 | -0.16 | within 1 |
+| Rollett K, least, codes 0 and 63 | 16.6 | 10.4 | 11.1 | 23.0 | above 1 |
+| \|delta\|, greatest, codes 0 and 63 | 0.907 | 0.919 | 0.913 | 0.891 | below 1 |
+| IIP3 from the model at the held code (dBm) | -12.66 | **-16.32** | **-14.92** | -6.82 | at least -15 |
+| model gain less transistor gain, worst code (dB) | -0.15 | -0.09 | -0.09 | -0.16 | within 1 |
 
-The extracted view has 0.7 to 2.8 dB less gain, 1.3 to 3.7 dB worse S11 and 0.3 to 0.7 dB more NF than the schematic. The twotone, power, macro and startup benches have no schematic figures.
-
-After calibration, schematic with estimates, single runs of the rf bench (doc/notes/amplifier-sizing-with-estimates.md):
-
-| Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 |
-|---|---|---|---|---|
-| voltage gain (dB) | 27.54 | 26.13 | 27.02 | 27.58 |
-| worst S11 (dB) | -12.21 | -11.66 | -12.18 | -11.21 |
-| NF (dB) | 3.94 | 5.14 | 3.37 | 3.04 |
-
-The extracted view has 0.9 to 1.6 dB less gain, 1.3 to 2.1 dB worse S11 and 0.07 to 0.21 dB more NF than these estimates.
+The schematic has no wiring on TANK, so its tank peaks about 110 MHz higher than the drawn core's, and it has 1.1 to 3.5 dB more gain, 1.9 to 4.0 dB better S11 and 0.15 to 0.37 dB less NF than the extracted view. With that gain the model's IIP3 falls below -15 dBm at ss_125_1v62 and ss_m40_1v62 on the schematic; the specification's row is judged on the extracted core, where it is met. The twotone, power, macro and startup benches have no schematic figures.
 
 ## Real-number model
 
@@ -218,18 +208,18 @@ model/bowcap_model.sv solves the small-signal circuit of the amplifier at 2.44 G
 
 ![Model and transistor gain over the code range, extracted core](plots/model_gain.png)
 
-Over the five codes the model reads from 0.26 dB below to 0.07 dB above the transistor AC run (`make model-params`). At the held code of tt_27_1v80 its IIP3 is -2.59 dBm against -6.55 dBm from the two-tone run at -35 dBm a tone (CI), 4.0 dB higher. The difference is the held-on switches' term in vds |vds| of the kit's device model, which a cubic cannot carry. With linear switches the two-tone run gives -3.19 dBm (doc/notes/mixer-switch-im3.md).
+Over the five codes at the four corners the model reads from 0.25 dB below to 0.16 dB above the transistor AC run (`make model-params`). At the held code its IIP3 is -12.09, -13.51, -11.52 and -6.84 dBm at tt_27_1v80, ss_125_1v62, ss_m40_1v62 and ff_m40_1v98, against -12.21, -11.91, -12.27 and -10.87 dBm from the two-tone run at -35 dBm a tone. The model's switch term is a cubic fitted over a hand-set span, and the kit's held-on switch has a term in vds |vds| that a cubic cannot carry (doc/notes/mixer-switch-im3.md), so the two disagree by up to 4 dB at ff_m40_1v98.
 
 ## IIP3 against tone level
 
 Extracted view, `make review-iip3-levels`, tt_27_1v80, code 30, each slope between the level and 6 dB below it:
 
-| Tone (dBm) | -55 | -50 | -45 | -40 | -35 | -30 |
-|---|---|---|---|---|---|---|
-| IIP3 (dBm) | -13.65 | -11.44 | -9.70 | -7.77 | -6.55 | -5.88 |
-| IM3 slope | 1.96 | 2.16 | 2.29 | 2.47 | 2.50 | 2.70 |
+| Tone (dBm) | -55 | -50 | -45 | -40 | -35 |
+|---|---|---|---|---|---|
+| IIP3 (dBm) | **-17.19** | **-15.41** | -13.98 | -12.94 | -12.21 |
+| IM3 slope | 2.11 | 2.30 | 2.41 | 2.56 | 2.68 |
 
-At -25 dBm a tone the measurement refuses the record as compressed. The slope stays below 3 because of the switch model's term in vds |vds| at Vds = 0, so IIP3 is stated at -35 dBm a tone with its slope, and figures below -45 dBm are not a true intercept.
+At -30 and -25 dBm a tone the measurement refuses the record as compressed (IM3 above -40 dBc). The slope stays below 3 because of the switch model's term in vds |vds| at Vds = 0, so IIP3 is stated at -35 dBm a tone with its slope, and figures below -45 dBm are not a true intercept. Read at -50 dBm a tone or below, the figure falls under -15 dBm even at tt_27_1v80, because the gain into the switches is about 3 dB higher than on the first drawing.
 
 ## Calibration logic
 
