@@ -14,7 +14,7 @@ xmpc D1 VBPC S1 VDD sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=64 ad=41.76 as=43.06
 
 * second stage, ac-coupled
 xcc2 D1 G2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 2 x 2 units of 30 um, 7.2 pf, large against m2's gate so little of d1's swing is lost
-xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=32 ad=20.3 as=21.66 pd=149.3 ps=158.7 $ 32 copies of xm2b at 3.3 ma; half the width that gm/id alone asks for, because its gate is most of cl and a smaller cl raises the stage-1 gain
+xm2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=32 ad=20.3 as=46.86 pd=149.3 ps=170.2 $ 32 copies of xm2b at 3.3 ma; half the width that gm/id alone asks for, because its gate is most of cl and a smaller cl raises the stage-1 gain
 xm3 TANK VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=40 ad=20.3 as=21.32 pd=151.6 ps=159.2 $ near the vcas replica's density, isolates the tank from d1
 xc2 TANK VDD sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ 1.0 pf, tunes 2.6 nh with cdb3, the mixer and the wiring to about 2.46 ghz at tt, so the cap corners move the peak either side of the band
 xcc TANK MIX sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 2 x 2 units of 20 um, 3.2 pf, about 1 db of loss into the mixer

@@ -36,8 +36,8 @@ def join_pins(rc_netlist, nodes_file, pieces_file, out):
     Magic gives a net one port, at its first label, and reaches the other pins of a supply drawn
     in pieces only through the substrate. The level above joins them at their pins, so the nodes
     of each other piece nearest its pin (within 0.5 um of the nearest) are tied to the port by
-    JOIN_OHMS. A piece with no node of the extraction near its pin, or one that holds the port, is reported and
-    left as Magic wrote it.
+    JOIN_OHMS. A piece that holds the port, or that has no node of its own because Magic ties it at its port
+    node or reaches it through the same metal, is reported and left as Magic wrote it.
     """
     text = Path(rc_netlist).read_text()
     header = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
@@ -72,7 +72,7 @@ def join_pins(rc_netlist, nodes_file, pieces_file, out):
         members = {n: place(n) for n in nodes
                    if path_resistance.net_of(n) == net and inside(place(n), box, 1.0)}
         if not members:
-            named.append("%s %s (no node, left as extracted)" % (port, piece))
+            named.append("%s %s (no node of its own: Magic ties it at the port or reaches it by metal)" % (port, piece))
             continue
         nearest = min(distance(point, pin) for point in members.values())
         tied = sorted(n for n, point in members.items() if distance(point, pin) <= nearest + 0.5)

@@ -72,4 +72,4 @@ An ablation on the first RF drawing at ss_125_1v62, with every wiring resistor o
 
 M2's source strips were then drawn wide enough for two columns of diffusion contacts (its strap to its sources went from 1.34 to 1.08 ohm), the TANK pin was taken straight down from C2's top plate beside the tank's VDD pin on its bottom plate, and each leg of the decap ring was made a supply piece of its own. The gain difference went from -1.90 to -1.44 dB at ss_125_1v62 and from -2.11 to -1.49 dB at tt_27_1v80, and the NF difference stayed at +0.51 to +0.54 dB, against a budget of 0.5 dB and 0.15 dB.
 
-What is left is mostly in the devices. Magic's sky130 rules give an n-diffusion contact 185 ohm and a p-diffusion contact 585 ohm, so M1's 730 source contacts alone are 0.25 ohm, about 2% of gm1, which the replica in gm_cal does not see. G1 reads 3.4 ohm from Cin's plate to the gates, of which about 2 ohm comes from Magic placing each finger's gate terminal in the middle of its channel (a quarter of the finger's end-to-end poly, where the distributed gate contacted at both ends has a twelfth), and the rest crosses Cin's bottom plate, whose resistance Magic overstates. The review's miss stays listed in signoff/pending.
+What is left is mostly in the devices. Magic's sky130 rules give an n-diffusion contact 185 ohm and a p-diffusion contact 585 ohm, so M1's 730 source contacts alone are 0.25 ohm, about 2% of gm1, which the replica in gm_cal does not see. G1 reads 3.4 ohm from Cin's plate to the gates, of which about 2 ohm comes from Magic placing each finger's gate terminal in the middle of its channel (a quarter of the finger's end-to-end poly, where the distributed gate contacted at both ends has a twelfth), and most of the rest sits in the gate bars, the poly contacts and stubs (about 0.13 dB of NF) and the G1 sheet and riser (about 0.055 dB). Making Cin's bottom plate ideal is worth 0.002 dB, so Magic's overstatement of it does not matter here. Giving every finger its distributed gate value instead of Magic's mid-channel terminal is worth 0.107 dB of gain and 0.144 dB of NF at ss_125_1v62, and takes G1 from 3.39 to 2.04 ohm and G2 from 13.56 to 6.23 ohm. An ablation on that drawing at ss_125_1v62 puts the remaining gain difference in M1's sources (about 0.37 dB), M2's sources (0.27), VDD (0.28), G1 (0.21, half of it the gate artefact), TANK (0.085) and D1 (0.06), and the NF difference in G1 (0.14 after the artefact), M1's source contacts (about 0.11), VDD (0.06), G2 (0.04) and the bias lines (0.03). The VDD share is a DC effect: the 0.51 ohm from the load's pin to its sources, 0.175 ohm of it p-diffusion contacts at 585 ohm each, lowers the load's current at the held code, and 0.4 ohm in series with the load's sources costs 0.13 dB of gain and 0.05 dB of NF on the capacitance-only netlist. Two columns of contacts on M1's source strips took its source path from 0.35 to 0.23 ohm but cost 0.06 dB of NF and 0.4 dB of S11 on the capacitance-only extraction, so M1 keeps one column. A wider stripe from the load's VDD pin was worth 0.04 dB and is not drawn. With every resistor of the joined netlist set to 1 micro-ohm, the resistance run matches the capacitance-only run within 0.035 dB at both corners, so the difference is all resistance. The review's miss stays listed in signoff/pending.
