@@ -2,7 +2,7 @@
 
 * input stage
 xcin RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 3 x 3 units of 30 um, 16 pf: a larger cin adds more bottom plate on g1 than it saves in series reactance
-xm1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=0.15 nf=144 ad=73.08 as=74.09 pd=545.8 ps=553.3 $ 144 fingers of 3.5 um for about 1.2 ohm of gate, wide for gm/id near 12 at tt
+xm1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=0.15 nf=144 ad=73.08 as=74.09 pd=545.8 ps=553.3 $ 144 fingers of 3.5 um contacted at both ends for about 2 ohm of gate with the bars, wide for gm/id near 12 at tt
 xcf G1 D1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the kit's smallest mim, 2 ff; with cgd1 and the g1 to d1 wiring it gives about 8 ms of g, and a larger mim adds susceptance at g1 and lowers the stage gain, which costs nf and s11
 xrb D1 G1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.4 $ about 420 ohm at tt, body at least 0.51 long for the kit rules; through the stage gain near 120 degrees it gives about half of g and cancels most of the input susceptance
 xcl D1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ token 8 ff, m2's gate through xcc2 is the rest of cl
