@@ -229,3 +229,9 @@ The plan was reviewed once before design work, in three independent passes by re
      - The held code and codes between the table points in the row.
      - model_gain row
      - Open, for the work that follows.
+   * - D11
+     - A code held from -40 C to 125 C, and the crossing ss_125_1v98 with res and cap high, fail the nf row.
+     - risks nf
+     - Stated in the README, datasheet and pending list.
+     - none run here
+     - Documented, circuit unchanged.

@@ -87,7 +87,7 @@ Two commands do the whole set-up on a fresh machine:
 | CALEN, STEP, AZ, STROBE | in | calibration controls, from bowcap_cal |
 | CMP | out | comparator decision, high when the replica's gm times Rgm is above target |
 
-Every digital input goes through a sky130_fd_sc_hd buffer or inverter inside the macro. bowcap_cal takes clk (16 MHz), rst_n, en and cmp. rst_n must stay low until VDD has reached 1.62 V, and the calibration starts at the first clock edge that sees en high after that. It holds az high through a 20-cycle settling wait, decides B5 down to B0 in four cycles each, then drops cal_en, raises half and done 44 cycles after it started, and holds the code until en falls. doc/notes/logic-sequence.md gives the edges.
+Every digital input goes through a sky130_fd_sc_hd buffer or inverter inside the macro. bowcap_cal takes clk (16 MHz), rst_n, en and cmp. rst_n must stay low until VDD has reached 1.62 V, and the calibration starts at the first clock edge that sees en high after that. It holds az high through a 20-cycle settling wait, decides B5 down to B0 in four cycles each, then drops cal_en, raises half and done 44 cycles after it started, and holds the code until en falls. Every figure after calibration assumes a calibration at the supply and temperature of use. The held code does not follow temperature, so en must be dropped and raised after the temperature moves. With a code found at -40 C and held at 125 C, NF fails its 4.5 dB row, while gain and S11 still meet theirs. doc/notes/logic-sequence.md gives the edges.
 
 ## Layout of the repository
 

@@ -47,7 +47,7 @@ Every run named here merges each set of equal fingers into one finger repeated b
 
 ## After calibration
 
-Extracted view, CI, except the model rows, which come from `make model-params` in the model view.
+Extracted view, CI, each corner calibrated at its own supply and temperature, except the model rows, which come from `make model-params` in the model view.
 
 | Figure | tt_27_1v80 | ss_125_1v62 | ss_m40_1v62 | ff_m40_1v98 | Limit |
 |---|---|---|---|---|---|
@@ -247,6 +247,7 @@ doc/plots/make_plots.py draws the plots: the first from `make curves` (the rf be
 | Miss | Figure | View and run |
 |---|---|---|
 | NF at ss_125_1v62 | 4.62 dB against 4.5 dB, 4.65 dB at worst of 5 mismatch samples | extracted, CI |
+| NF at ss_125_1v98 (res and cap high) | fails 4.5 dB | extracted, a crossing that make crossings does not run |
 | NF at ff_125_1v62 with res and cap high | 4.84 dB | extracted, CI |
 | gain and NF on the resistance extraction | 1.44 to 1.49 dB less gain and 0.51 to 0.54 dB more NF than the extracted view, against budgets of 0.5 and 0.15 dB; NF 5.16 dB at ss_125_1v62 | resistance extraction, `make review-rc` |
 | stretch S11 | -10.54 dB against -12 dB | extracted, CI |
