@@ -25,7 +25,7 @@ rst_n is timed as if it were released by a register on clk, so its recovery and 
 
 The flow writes one SPEF (OpenRCX, its single extraction corner), and both corners are timed with it. The router's DRC count is the only layout check. The flow's own `make lvs` fails as installed and is not run, and the GDS is not checked by KLayout or Magic here.
 
-Every run works in an empty folder: build/flow when run by hand, and a folder named flow inside $SIGNOFF_DIR under signoff. TMPDIR points into that folder, because synthesis leaves yosys-abc folders behind.
+Every run works in an empty folder: build/flow when run by hand, and a folder named flow inside $SIGNOFF_DIR under signoff. Synthesis leaves yosys-abc folders behind, so TMPDIR points to a short folder under /tmp that the run removes at its end (logic-flow-abc-echo.md gives the reason for the short path).
 
 ## Figures
 
